@@ -1,0 +1,74 @@
+PDK ?= sky130A
+MAGICRC = $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
+MAGIC = magic -dnull -noconsole -rcfile $(MAGICRC)
+XSCHEM = xschem -q -x -n -s --rcfile xschem/xschemrc
+SIZING = views/eldref_bgr.sizing.yaml
+ARRAYS = eldref_pnp_array eldref_res_array
+
+.PHONY: all layouts netlists schematics test check-layout signoff studies clean
+
+all: layouts netlists
+
+# layouts
+
+layouts: $(ARRAYS:%=build/gds/%.gds)
+
+# magic exits with status 0 after a tcl error, so the rule looks for its output
+build/gds/eldref_pnp_array.gds: layout/pnp_array.tcl $(SIZING)
+	@mkdir -p build/gds build/mag
+	rm -f $@
+	$(MAGIC) layout/pnp_array.tcl </dev/null
+	test -s $@
+
+build/gds/eldref_res_array.gds: layout/res_array.tcl $(SIZING)
+	@mkdir -p build/gds build/mag
+	rm -f $@
+	$(MAGIC) layout/res_array.tcl </dev/null
+	test -s $@
+
+# schematics and netlists
+
+schematics: xschem/eldref_pnp_array.sch xschem/eldref_res_array.sch
+
+xschem/eldref_pnp_array.sch: xschem/pnp_array.tcl $(SIZING)
+	tclsh xschem/pnp_array.tcl
+
+xschem/eldref_res_array.sch: xschem/res_array.tcl $(SIZING)
+	tclsh xschem/res_array.tcl
+
+netlists: $(ARRAYS:%=build/netlist/%.spice)
+
+build/netlist/%.spice: xschem/%.sch xschem/%.sym
+	@mkdir -p build/netlist $(HOME)/.xschem
+	rm -f $@
+	$(XSCHEM) --tcl "set top_is_subckt 1" -o build/netlist -N $*.spice $<
+	grep -q '^\.subckt $* ' $@
+
+# checks and tests
+
+check-layout: build/mag/eldref_pnp_array.mag
+	$(MAGIC) checks/guard_ring.tcl </dev/null | tee build/check-layout.out
+	grep -q '^PASS guard_ring' build/check-layout.out
+
+build/mag/eldref_pnp_array.mag: build/gds/eldref_pnp_array.gds
+
+test: all
+	tclsh tests/all.tcl
+
+signoff: all
+	signoff run signoff/eldref_bgr.toml
+
+clean:
+	rm -rf build
+
+# studies outside ci
+
+studies: build/studies/resistor_tc.out
+
+build/studies/models.spice:
+	@mkdir -p build/studies
+	echo ".lib $(PDK_ROOT)/$(PDK)/libs.tech/combined/sky130.lib.spice tt" > $@
+
+build/studies/%.out: studies/%.sp build/studies/models.spice
+	ngspice -b $< > $@ 2>&1
+	grep '^temp = ' $@

@@ -1,0 +1,119 @@
+Design review findings
+======================
+
+This table follows each finding of the design review of the Eldref plan, and each case of the second review, to the change that answers it and to the test or run that covers it. Where the part is not built yet, the last column names the stage of the order of work that adds the cover, and signoff/pending holds the open item.
+
+The stages are numbered as in the plan's order of work. Stage 1 is the skeleton with the PNP and resistor arrays, stage 2 the equation engine, stage 3 the core at schematic level, stage 4 the Newton null and the second window, stage 5 the whole layout, stage 6 the hand-over views and the 500-sample run, stage 7 the bias distributor and stage 8 the trim, the rival and the bias layout.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - R1
+     - At tt and 27 °C the mirror gates move 0.55 V over the supply window. An opamp with a plain NMOS mirror load gives 45 to 50 dB, so VREF moves 8.7 mV and PSRR at 1 kHz is 30 to 36 dB.
+     - serious
+     - Folded cascode with a low-voltage cascoded NMOS mirror, at least 66 dB at every corner, output reaching 0.16 V at sf, -40 °C and 1.4 V.
+     - Stage 3. Rows line and psrr at every corner, the loop bench's gain, and the crossing case sf, -40 °C, 1.4 V.
+   * - R2
+     - With R3 of 4 units one unit of R2 moves the slope by 22 µV/K, so a null on rounded counts never reaches 1 µV/K and the loop errs after 8 passes.
+     - serious
+     - Null on exact resistances, round once both ways, keep the smaller box value, and give R3 at least 8 units.
+     - Stage 4. An engine test whose rounded counts bracket the null. R3 holds 8 units in the provisional sizing of stage 1.
+   * - R3
+     - ngspice applies no temperature coefficient to xhigh_po, so a cell sized from its model card is flat in simulation and about 60 ppm/°C on silicon.
+     - serious
+     - The core uses res_high_po. Every cell is sized from simulated R(T) tables, and the datasheet says that xhigh_po is flat only in simulation.
+     - Stage 1 draws the array in res_high_po. Stage 2 adds the R(T) table test, stage 7 the rows const_tc and ptat_lin. The study run ``make studies`` shows the flat xhigh_po strip.
+   * - R4
+     - With xhigh_po strips, 150 µm² mirrors and small fold loads the untrimmed 3σ of VREF is about 42 mV against the 25 mV row.
+     - serious
+     - Budget from the kit's mismatch coefficients with an offset gain of 5.8, res_high_po, 720 µm² mirrors and opamp loads of 400 µm² or more.
+     - Stage 1 places Q1 and Q8 in common centroid, checked by guard_ring-3.2 to 3.4, and interdigitates the resistors. Stage 3 adds the mismatch row, stage 6 the 500-sample run.
+   * - R5
+     - A sense stage fed from the core current is dead in the zero-current state, so the start-up device never turns on.
+     - serious
+     - An always-on long PMOS of a few tens of nanoamps pulls the sense node up, and PD turns it off.
+     - Stage 3. Row startup with every initial state, at every corner.
+   * - R6
+     - At tt, -40 °C and 1.8 V with 1 mV of opamp offset, a fixed trip near 0.3 V lets go before the PNPs conduct, and VREF stays near 0.15 V.
+     - serious
+     - The release level is the VEB of one rim PNP at about 10 nA.
+     - Stage 1 places the rim reference unit QREF with its own port. Stage 3 adds row startup_mc and the offset study.
+   * - R7
+     - A window of 1.62 to 1.98 V puts 1.98 V across 1.8 V devices in power-down.
+     - serious
+     - The engine refuses a window above 1.95 V, and window-following is shown with 1.62 to 1.95 V.
+     - Stage 2. Engine tests of a 1.96 V window and of a window too low for the PMOS threshold.
+   * - R8
+     - With n = 1 and a dead start-up VREF sits near 0 V, and a box value over the measured mean is not finite.
+     - minor
+     - tc_ppm divides by the nominal 0.6 V, and the start-up holds VA at a CTAT level.
+     - Stage 4. The fault entry for n = 1 with fails = "spec:tc".
+   * - R9
+     - idd_pd_ua near 1e-5 and vref_pd_mv near 1e-6 trip signoff's unit prefix rule.
+     - minor
+     - Both figures are listed under the supply bench's as_printed.
+     - Stage 3. Rows pd_idd and pd_vref.
+   * - R10
+     - Each kit PNP cell has its own collector ring, so a check that looks for any ring passes without the guard ring.
+     - minor
+     - The layout check looks only at the top cell's own p-tap and requires it to enclose all 25 units.
+     - Stage 1. Test guard_ring-2.1 removes the ring and keeps the cells' rings, and the fault guard_ring_removed runs ``make check-layout``.
+   * - R11
+     - The offset gain was written as R4/R3 and the mirror as 150 µm², which puts the mirror gate at 0.086 V.
+     - minor
+     - The engine uses R4/(ZB - ZA), and mirrors are sized for headroom first at 120/6.
+     - Stages 2 and 3. Engine test of the offset gain against a simulated offset step.
+   * - R12
+     - The cascode gate sits at 0.104 V with body effect, so a refusal rule of 0.15 V refuses the default window.
+     - minor
+     - The MOS tables include body effect, and the headroom rule reads them.
+     - Stage 2. Sizing of the default window without refusal.
+   * - R13
+     - The first opamp split gives 364 nV/√Hz at the input, about 2.1 µV/√Hz at VREF.
+     - minor
+     - Input current equal to fold current, large loads, then recompute.
+     - Stage 3. Stretch row noise.
+   * - R14
+     - The kit's sf section has the slow PMOS, against its header.
+     - minor
+     - Worst corners are picked by simulated value, never by name.
+     - Stage 2. The device tables record the worst corner of each quantity.
+
+Second review
+-------------
+
+Each case below was found by reading the plan. A case that holds for the plan stays open in signoff/pending until its cover runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Holds
+     - Fix
+     - Cover
+   * - S1
+     - A mismatch sample that starts into the false state near 0.15 V settles at about 0.075 V, and a settle time measured against the transient's own end value passes rows startup and startup_mc. The dc bench finds the right state without any start-up, so rows vref and mismatch do not catch it.
+     - yes, by reading the bench table
+     - The start-up benches print a failing settle_us unless VREF ends the transient between 0.57 V and 0.63 V, or between 0.55 V and 0.65 V in a mismatch sample. The transient runs to 200 µs.
+     - Stage 3, with a planted false state. Pending row eldref_bgr:spec:startup.
+   * - S2
+     - A PTAT output of ΔVF/R in res_high_po is 5.7% low at 125 °C, because the strip rises from 28.78 kΩ to 30.53 kΩ. In xhigh_po it passes ptat_lin in simulation whatever the coefficient on silicon.
+     - yes, ``make studies`` gives 28784 Ω and 30528 Ω
+     - PTAT cells use res_high_po. The modelled rise of R(T) is corrected by a current copied from the constant cell and subtracted ahead of the output mirror, and xhigh_po sets no output current.
+     - Stage 7. Pending row eldref_bias:spec:ptat_lin.
+   * - S3
+     - A block sized for 1.62 to 1.95 V is judged at 1.4 V by the only sign-off configuration, or is delivered without sign-off.
+     - yes, by reading the plan
+     - Each further window gets a sign-off configuration with the same limits, whose corners and bench supplies come from its specification, and its block goes through layout and signoff. The locked files stay unchanged.
+     - Stages 4 and 5. Pending row window_1v62_1v95:signoff.

@@ -1,0 +1,291 @@
+package require yaml
+
+set cell eldref_pnp_array
+set device sky130_fd_pr__pnp_05v5_W3p40L3p40
+
+# ring and wiring, um
+
+# The kit cell's p implant covers its whole outline and the ring's reaches 0.125 um past
+# the tap, so the ring stands 0.6 um off the units to keep the implants 0.38 um apart (psdm.1).
+set ring_gap 0.6
+set ring_width 0.6
+set ring_contact_inset 0.13
+set bridge_width 0.6
+set bridge_overlap 0.2
+set stub_width 0.5
+set strap_width 1.0
+set exit_width 0.5
+set via_size 0.3
+
+proc setting {name default} {
+    global env
+    if {[info exists env($name)] && $env($name) ne ""} {
+        return $env($name)
+    }
+    return $default
+}
+
+proc stop {message} {
+    puts stderr "pnp_array: $message"
+    exit 1
+}
+
+proc um {value} {
+    format %.3f $value
+}
+
+proc paint_rect {layers x1 y1 x2 y2} {
+    box values [um $x1]um [um $y1]um [um $x2]um [um $y2]um
+    foreach layer $layers {
+        paint $layer
+    }
+}
+
+proc port_label {name index layer x1 y1 x2 y2} {
+    box values [um $x1]um [um $y1]um [um $x2]um [um $y2]um
+    label $name c $layer
+    select clear
+    select area labels
+    port make $index
+    port class inout
+    select clear
+}
+
+# sizing
+
+set sizing [setting ELDREF_SIZING views/eldref_bgr.sizing.yaml]
+if {[catch {yaml::yaml2dict -file $sizing} spec]} {
+    stop "$sizing is not readable as YAML"
+}
+foreach key {q1_units q8_units reference_units dummy_units pitch_um} {
+    if {[catch {dict get $spec pnp $key} value] || ![string is double -strict $value]} {
+        stop "$sizing: pnp.$key is missing or not a number"
+    }
+    set $key $value
+}
+if {[dict get $spec pnp device] ne $device} {
+    stop "$sizing names [dict get $spec pnp device], this generator places $device"
+}
+
+# arrangement
+
+set side 5
+set middle [expr {$side / 2}]
+set rim [expr {4 * ($side - 1)}]
+set total [expr {$q1_units + $q8_units + $reference_units + $dummy_units}]
+if {$total != $side * $side} {
+    stop "pnp counts add up to $total units, the array holds [expr {$side * $side}]"
+}
+if {$q1_units != 1 || $q8_units != 8 || $reference_units != 1 || $dummy_units != $rim - 1} {
+    stop "pnp counts $q1_units, $q8_units, $reference_units and $dummy_units do not fit one Q1\
+        in the middle, eight Q8 around it, and one QREF with [expr {$rim - 1}] dummies on the rim"
+}
+set reference_site [list $middle 0]
+
+set units {}
+set q8_index 0
+set dummy_index 0
+for {set row 0} {$row < $side} {incr row} {
+    for {set column 0} {$column < $side} {incr column} {
+        set distance [expr {max(abs($column - $middle), abs($row - $middle))}]
+        if {$distance == 0} {
+            set name Q1
+        } elseif {$distance == 1} {
+            set name Q8_$q8_index
+            incr q8_index
+        } elseif {[list $column $row] eq $reference_site} {
+            set name QREF
+        } else {
+            set name QD_$dummy_index
+            incr dummy_index
+        }
+        lappend units $name $column $row
+        dict set site_of $name [list $column $row]
+        dict set name_at $column,$row $name
+    }
+}
+
+# kit unit
+
+# One unit is placed and removed again to learn the kit cell's name and measure it.
+# The cell is symmetric about its middle, so one edge of each part is enough.
+drc off
+units microns
+load $cell -silent
+box values 0um 0um 0um 0um
+set defaults [sky130::${device}_defaults]
+set probe [magic::gencell_create sky130::$device "" $defaults]
+set kit_cell [instance list celldef $probe]
+select cell $probe
+delete
+load $kit_cell -silent
+select top cell
+lassign [box values] - - unit_size
+foreach {layer part} {metal1 pad psubdiff collector nsubdiff base} {
+    select clear
+    select area $layer
+    set edge($part) [lindex [select bbox] 0]
+}
+select clear
+load $cell -silent
+set unit_middle [expr {$unit_size / 2.0}]
+
+# The wiring relies on the collector taps of neighbours merging, which they do at the kit's
+# own step. Any pitch between that and the tap spacing leaves a gap that fails diff/tap.3.
+set kit_step [dict get $defaults xstep]
+if {abs($pitch_um - $kit_step) > 0.001} {
+    stop "pnp.pitch_um is $pitch_um um, the units must sit at the kit's step of $kit_step um,\
+        where the collector taps of neighbours merge"
+}
+set pitch $pitch_um
+
+set offset [expr {$ring_gap + $ring_width}]
+set size [expr {($side - 1) * $pitch + $unit_size + 2 * $offset}]
+
+proc origin {name} {
+    global site_of offset pitch
+    lassign [dict get $site_of $name] column row
+    list [expr {$offset + $column * $pitch}] [expr {$offset + $row * $pitch}]
+}
+
+# units
+
+foreach {name column row} $units {
+    lassign [origin $name] x y
+    box values [um $x]um [um $y]um [um $x]um [um $y]um
+    set instance [magic::gencell_create sky130::$device "" $defaults]
+    select cell $instance
+    identify $name
+    select clear
+}
+
+# guard ring
+
+set far [expr {$size - $ring_width}]
+set ring_sides [list \
+    [list 0 0 $size $ring_width] \
+    [list 0 $far $size $size] \
+    [list 0 0 $ring_width $size] \
+    [list $far 0 $size $size]]
+foreach rect $ring_sides {
+    lassign $rect x1 y1 x2 y2
+    paint_rect {psubdiff locali metal1} $x1 $y1 $x2 $y2
+    set inset $ring_contact_inset
+    paint_rect {psc mcon} [expr {$x1 + $inset}] [expr {$y1 + $inset}] \
+        [expr {$x2 - $inset}] [expr {$y2 - $inset}]
+}
+
+# base to collector
+
+set band_low [expr {$unit_middle - $bridge_width / 2}]
+set band_high [expr {$unit_middle + $bridge_width / 2}]
+set bridge_end [expr {$edge(base) + $bridge_overlap}]
+foreach {name column row} $units {
+    lassign [origin $name] x y
+    paint_rect locali [expr {$x + $edge(collector)}] [expr {$y + $band_low}] \
+        [expr {$x + $bridge_end}] [expr {$y + $band_high}]
+    paint_rect locali [expr {$x + $unit_size - $bridge_end}] [expr {$y + $band_low}] \
+        [expr {$x + $unit_size - $edge(collector)}] [expr {$y + $band_high}]
+}
+
+# rim to ring
+
+proc outward {column row} {
+    global side
+    set directions {}
+    if {$column == 0} {lappend directions left}
+    if {$column == $side - 1} {lappend directions right}
+    if {$row == 0} {lappend directions bottom}
+    if {$row == $side - 1} {lappend directions top}
+    return $directions
+}
+
+# a strip on the unit's middle line from the ring's middle to depth um inside the unit
+proc to_ring {name direction depth width} {
+    global unit_size unit_middle size ring_width
+    lassign [origin $name] x y
+    set ring_low [expr {$ring_width / 2}]
+    set ring_high [expr {$size - $ring_width / 2}]
+    set low [expr {$unit_middle - $width / 2}]
+    set high [expr {$unit_middle + $width / 2}]
+    set inner [expr {$unit_size - $depth}]
+    switch -- $direction {
+        left {list $ring_low [expr {$y + $low}] [expr {$x + $depth}] [expr {$y + $high}]}
+        right {list [expr {$x + $inner}] [expr {$y + $low}] $ring_high [expr {$y + $high}]}
+        bottom {list [expr {$x + $low}] $ring_low [expr {$x + $high}] [expr {$y + $depth}]}
+        top {list [expr {$x + $low}] [expr {$y + $inner}] [expr {$x + $high}] $ring_high}
+    }
+}
+
+# Dummy emitters reach VSS through a metal1 stub into the ring's metal1.
+foreach {name column row} $units {
+    set directions [outward $column $row]
+    foreach direction $directions {
+        paint_rect locali {*}[to_ring $name $direction $bridge_end $bridge_width]
+    }
+    if {[string match QD_* $name]} {
+        paint_rect metal1 {*}[to_ring $name [lindex $directions 0] \
+            [expr {$edge(pad) + $stub_width}] $stub_width]
+    }
+}
+
+# E8 straps
+
+set strap_low [expr {$unit_middle - $strap_width / 2}]
+set strap_high [expr {$unit_middle + $strap_width / 2}]
+set strap_start [expr {$unit_size - $edge(pad) - $strap_width}]
+set strap_end [expr {$pitch + $edge(pad) + $strap_width}]
+foreach {name column row} $units {
+    if {![string match Q8_* $name]} {
+        continue
+    }
+    lassign [origin $name] x y
+    set right [expr {$column + 1}],$row
+    if {[dict exists $name_at $right] && [string match Q8_* [dict get $name_at $right]]} {
+        paint_rect metal1 [expr {$x + $strap_start}] [expr {$y + $strap_low}] \
+            [expr {$x + $strap_end}] [expr {$y + $strap_high}]
+    }
+    set above $column,[expr {$row + 1}]
+    if {[dict exists $name_at $above] && [string match Q8_* [dict get $name_at $above]]} {
+        paint_rect metal1 [expr {$x + $strap_low}] [expr {$y + $strap_start}] \
+            [expr {$x + $strap_high}] [expr {$y + $strap_end}]
+    }
+}
+
+# emitter exits and ports
+
+foreach {port index name} {E1 1 Q1 E8 2 Q8_0 EREF 3 QREF} {
+    lassign [origin $name] x y
+    set centre_x [expr {$x + $unit_middle}]
+    set centre_y [expr {$y + $unit_middle}]
+    set half [expr {$via_size / 2}]
+    paint_rect via1 [expr {$centre_x - $half}] [expr {$centre_y - $half}] \
+        [expr {$centre_x + $half}] [expr {$centre_y + $half}]
+    set low [expr {$centre_y - $exit_width / 2}]
+    set high [expr {$centre_y + $exit_width / 2}]
+    paint_rect metal2 0 $low [expr {$centre_x + $exit_width / 2}] $high
+    port_label $port $index metal2 0 $low $exit_width $high
+}
+port_label VSS 4 metal1 0 0 $ring_width $ring_width
+
+# write
+
+select top cell
+file mkdir build/mag build/gds
+cellname filepath $cell build/mag
+save
+gds write build/gds/$cell.gds
+
+puts [format "%s: %d units of %s at %.3f um pitch, %.3f x %.3f um" \
+    $cell [dict size $site_of] $kit_cell $pitch $size $size]
+puts [format "guard ring: psubdiff, li, mcon and metal1, %.3f um wide, %.3f um off the units" \
+    $ring_width $ring_gap]
+for {set row [expr {$side - 1}]} {$row >= 0} {incr row -1} {
+    set line {}
+    for {set column 0} {$column < $side} {incr column} {
+        lappend line [format %-6s [dict get $name_at $column,$row]]
+    }
+    puts "  [join $line]"
+}
+puts "ports: E1, E8 and EREF on metal2 at the left edge, VSS on the ring's metal1"
+exit 0

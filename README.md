@@ -1,0 +1,39 @@
+# Eldref
+
+Eldref sizes, draws and proves a sub-1 V current-mode bandgap reference, eldref_bgr, on SKY130. The reference gives 0.6 V from a supply of 1.4 V to 1.95 V over -40 °C to 125 °C. This release holds the first two cells of the core, the PNP array and the resistor array, laid out in Magic and taken through DRC, LVS and extraction.
+
+## Setting up
+
+```
+make
+make test
+```
+
+`make` builds every view from source into build/. `make test` runs the project's own tests and ends with a line of the form `N passed, N failed`.
+
+## Tools
+
+| Tool | Used for |
+|---|---|
+| Magic 8.3 | layout generators and the guard-ring check |
+| xschem 3.4 | schematics and their netlists |
+| ngspice | simulation |
+| netgen, KLayout | used by signoff for LVS and DRC |
+| tclsh with tcllib | sizing files and tests |
+| signoff | the project's sign-off |
+
+The kit is found through `PDK_ROOT`, with `PDK` set to sky130A.
+
+## Sign-off
+
+Sign-off is the machine's `signoff` command, which the project configures in signoff/eldref_bgr.toml and never changes.
+
+```
+signoff run signoff/eldref_bgr.toml
+```
+
+Only a last line of `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that everything that failed is listed in signoff/pending, which holds each row, cell and fault of the specification that is not built or not met yet.
+
+## Continuous integration
+
+.ci/run installs the packages it uses, builds every view from a clean build/, runs `make test`, runs `signoff run signoff/eldref_bgr.toml` whole and prints signoff/pending.
