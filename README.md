@@ -37,3 +37,5 @@ Only a last line of `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` 
 ## Continuous integration
 
 .ci/run installs the packages it uses, builds every view from a clean build/, runs `make test`, runs `signoff run signoff/eldref_bgr.toml` whole and prints signoff/pending.
+
+On a clean clone with an empty HOME, one run of .ci/run took 33 s with all 8 cores of the development machine and 34 s when held to 2 cores with taskset, both on 2026-12-25 for the commit that added the two arrays. The 60-minute limit of CI leaves room for the benches that follow.
