@@ -62,7 +62,7 @@ eldref_pnp_array is a 5 × 5 array of the kit's PNP unit, placed through Magic's
 
 Every unit is diode connected, with its base bridged to its collector tap in local interconnect. The eight Q8 emitters are joined by metal1 straps in a loop around Q1, and the dummies have emitter, base and collector on VSS.
 
-One p-tap guard ring, 0.6 µm wide, surrounds all 25 units in the top cell. It carries local interconnect and metal1 and is tied to VSS. It stands 0.6 µm off the units, because the kit cell's p implant covers its whole outline and the two implants must stay 0.38 µm apart. The cell measures 34.86 µm × 34.86 µm to the ring's outer edge.
+One p-tap guard ring, 0.6 µm wide, surrounds all 25 units in the top cell. It carries local interconnect and metal1 and is tied to VSS. It stands 0.6 µm off the units, because the kit cell's p implant covers its whole outline and the two implants must stay 0.38 µm apart. The cell measures 34.86 µm × 34.86 µm to the ring's outer edge, as layout/pnp_array.tcl prints it during ``make``.
 
 .. list-table::
    :header-rows: 1
@@ -90,7 +90,7 @@ eldref_res_array holds R2a, R2b, R3 and R4 as series chains of one unit strip of
 
 The strips form a mirror-symmetric sequence. Each half is built by taking, at every step, the resistor that lags its share the most, and the one resistor of odd count, R4, takes the centre strip. The sequence is folded into three rows of 68, 67 and 68 units in serpentine order, so that positions i and N - 1 - i face each other through the centre, and each resistor's centroid falls on the centre of the array. Each row ends in one shorted dummy strip at each end, tied to VSS.
 
-Strips stand at a pitch of 1.17 µm, the strip width plus the poly resistor spacing of 0.48 µm. Above and below each row every resistor has its own metal2 track, with vias straight onto the strip contacts. Metal3 columns at the sides turn the chains from row to row and carry the ports. A p-tap ring with local interconnect and metal1 around the array ties the substrate and the dummies to VSS. The cell measures 92.07 µm × 42.25 µm.
+Strips stand at a pitch of 1.17 µm, the strip width plus the poly resistor spacing of 0.48 µm. Above and below each row every resistor has its own metal2 track, with vias straight onto the strip contacts. Metal3 columns at the sides turn the chains from row to row and carry the ports. A p-tap ring with local interconnect and metal1 around the array ties the substrate and the dummies to VSS. The cell measures 92.07 µm × 42.25 µm, and each resistor's centroid lies at (0.000, 0.000) µm from the centre, as layout/res_array.tcl prints them during ``make``.
 
 .. list-table::
    :header-rows: 1
@@ -140,7 +140,7 @@ Start-up benches
    The startup and startup_mc benches run the transient to 200 µs. Each prints a settle_us that fails its row unless VREF ends the transient between 0.57 V and 0.63 V, or between 0.55 V and 0.65 V in a mismatch sample, so that a false state can never pass on its settling time alone.
 
 Bias distributor
-   A PTAT output is built on res_high_po. The rise of its simulated R(T), 28.78 kΩ to 30.53 kΩ for a 60 µm strip between 27 °C and 125 °C, would make a plain ΔVF/R current 5.7% low at 125 °C, so a current copied from the constant cell corrects it ahead of the output mirror. xhigh_po sets no output current, because ngspice applies no temperature coefficient to it.
+   A PTAT output is built on res_high_po. The rise of its simulated R(T), 28.78 kΩ to 30.53 kΩ for a 60 µm strip between 27 °C and 125 °C in ``make studies``, would make a plain ΔVF/R current 5.7% low at 125 °C, so a current copied from the constant cell corrects it ahead of the output mirror. xhigh_po sets no output current, because ngspice applies no temperature coefficient to it.
 
 Further supply windows
    A block sized for another supply window, such as 1.62 V to 1.95 V, gets its own sign-off configuration with the same limits, whose corners and bench supplies come from its specification. Its layout goes through DRC, LVS, extraction and every row like the default block's. The locked files of the default window stay unchanged.
