@@ -4,10 +4,31 @@ MAGIC = magic -dnull -noconsole -rcfile $(MAGICRC)
 XSCHEM = xschem -q -x -n -s --rcfile xschem/xschemrc
 SIZING = views/eldref_bgr.sizing.yaml
 ARRAYS = eldref_pnp_array eldref_res_array
+WINDOWS = $(basename $(notdir $(wildcard spec/*.yaml)))
+ENGINE = bin/eldref $(wildcard tcl/eldref/*.tcl)
 
-.PHONY: all layouts netlists schematics test check-layout signoff studies clean
+.PHONY: all layouts netlists schematics sizing check-sizing test check-layout signoff studies clean
 
 all: layouts netlists
+
+# sizing
+
+# views/ is written only on request, so that a rebuild never overwrites a committed sizing
+sizing:
+	@for window in $(WINDOWS); do \
+		bin/eldref size spec/$$window.yaml -o views/$$window.sizing.yaml || exit 1; \
+	done
+
+# the committed sizings must equal what the engine writes now
+check-sizing: $(WINDOWS:%=build/views/%.sizing.yaml)
+	@for window in $(WINDOWS); do \
+		cmp views/$$window.sizing.yaml build/views/$$window.sizing.yaml || \
+			{ echo "views/$$window.sizing.yaml differs from what bin/eldref size writes"; exit 1; }; \
+	done
+
+build/views/%.sizing.yaml: spec/%.yaml $(ENGINE)
+	@mkdir -p build/views
+	bin/eldref size $< -o $@
 
 # layouts
 

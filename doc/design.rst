@@ -5,47 +5,182 @@ eldref_bgr is a current-mode bandgap reference of the Banba kind (A Sub 1 V Band
 
 This release draws the two matched arrays of the core. The opamp, the mirrors, start-up and power-down follow, and the parts that are still missing are listed in signoff/pending.
 
-Sizing file
------------
+Sizing engine
+-------------
 
-Both array generators and both schematic scripts read views/eldref_bgr.sizing.yaml. Its values are set by hand for now, from the operating point of the design, and the sizing engine will write the file in their place.
+``bin/eldref size SPEC`` turns a specification into views/NAME.sizing.yaml, which both array generators and both schematic scripts read. The engine is the Tcl package eldref in tcl/eldref. Every figure it uses comes from ngspice operating points of the kit's devices, never from a model card or a typed constant. ``make sizing`` writes the sizing of every window in spec/, and ``make check-sizing`` writes them again into build/views and fails when one differs from the committed file. CI runs the latter.
+
+Specification
+~~~~~~~~~~~~~
+
+A specification is a YAML file in spec/.
 
 .. list-table::
    :header-rows: 1
 
    * - Key
-     - Value
+     - Default window
      - Meaning
-   * - pnp.device
-     - sky130_fd_pr__pnp_05v5_W3p40L3p40
-     - PNP unit
-   * - pnp.q1_units, q8_units
-     - 1, 8
-     - units of Q1 and Q8, so n = 8
-   * - pnp.reference_units, dummy_units
-     - 1, 15
-     - start-up reference unit and dummies on the rim
-   * - pnp.pitch_um
-     - 6.44
-     - the kit's own array step, where neighbouring collector taps merge
-   * - resistor.device
-     - sky130_fd_pr__res_high_po_0p69
-     - unit strip
-   * - resistor.width_um, length_um
-     - 0.69, 8.45
-     - unit strip size
-   * - resistor.unit_ohm
-     - 4505
-     - unit resistance at tt and 27 °C
-   * - resistor.rows
-     - 3
-     - rows of the resistor array, always odd
-   * - counts.r2a, r2b, r3, r4
-     - 78, 78, 8, 39
-     - units of each resistor, about 351 kΩ, 351 kΩ, 36 kΩ and 176 kΩ
-   * - counts.dummies_per_row
-     - 2
-     - shorted dummy strips of each row, one at each end
+   * - name
+     - eldref_bgr
+     - window name, which names the sizing file
+   * - kit
+     - sky130A
+     - the only kit the engine sizes for
+   * - supply.min_v, supply.max_v
+     - 1.4, 1.95
+     - supply window in V
+   * - temperature.min_c, temperature.max_c
+     - -40, 125
+     - temperature range in °C
+   * - vref_v
+     - 0.6
+     - target VREF in V
+   * - current.pnp_ua, current.budget_ua
+     - 1.5, 25
+     - PTAT current of each PNP branch at 27 °C, and the supply current budget, in µA
+   * - n
+     - 8
+     - emitter ratio of Q8 to Q1
+   * - resistor
+     - res_high_po
+     - type of all four resistors, res_high_po or res_xhigh_po
+
+The reader refuses a missing, unknown, doubled or mistyped key with an error that names the file, the line and the key. It also refuses a kit other than sky130A, a supply above 1.95 V, where the 1.8 V devices are no longer modelled, n = 1, which gives no PTAT voltage, and any n other than 8, which the 5 × 5 PNP array cannot place.
+
+spec/window_1v62_1v95.yaml is a second window of 1.62 V to 1.95 V with the same rows.
+
+Device tables
+~~~~~~~~~~~~~
+
+One ngspice deck for each of the corners tt, ss, ff, sf and fs sweeps the current of diode-connected devices and the temperature from -40 °C to 125 °C in 5 °C steps, with 27 °C simulated apart and merged in. The five runs go in parallel, one folder and one ngspice thread each, and take about 13 s on 8 cores. The result is cached in build/eldref/tables, keyed by the decks and the kit path.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Table
+     - Devices
+     - Range
+   * - VEB(T, I)
+     - one sky130_fd_pr__pnp_05v5_W3p40L3p40 unit
+     - 1 nA to 10 µA
+   * - VSG(T, I/W, L, VSB)
+     - pfet_01v8, W = 10 µm and 100 µm, L = 0.5 µm to 12 µm
+     - 0.1 nA to 1 µA for each µm of width, reverse body bias 0, 0.2 and 0.4 V
+   * - VGS(T, I/W, L, VSB)
+     - nfet_01v8, the same grid
+     - the same
+   * - R(T, L)
+     - res_high_po_0p69 and res_xhigh_po_0p69, L = 5, 10, 20 and 60 µm
+     - fitted as contact resistance plus a slope in length
+
+Lookups interpolate linearly in temperature, in the logarithm of the current, in length and in body bias, and refuse a point outside the grid. The two MOS widths are interpolated in 1/W, because the narrow-width effect still moves VSG by about 5 mV between 10 µm and 200 µm at the same current density. A device narrower than 10 µm is refused. The engine picks the worst corner of each quantity by its simulated value, because the kit's sf section holds the slow PMOS (design review finding R14). A 60 µm strip of res_high_po reads 27 975 Ω, 28 784 Ω and 30 528 Ω at -40 °C, 27 °C and 125 °C. The same strip of res_xhigh_po reads the same within 0.02%, because ngspice applies no temperature coefficient to it, and the engine says so whenever a specification asks for that type.
+
+Sizing steps
+~~~~~~~~~~~~
+
+The engine works in this order, and ``bin/eldref size`` prints one line for each step.
+
+1. R3 sets the PTAT current of each branch, R3 = Vt ln n / I at 27 °C, and is made of 8 unit strips. The unit strip length comes from the R(L) line at 27 °C, rounded to 0.01 µm.
+2. The PTAT current over the range is Vt ln n / R3(T), with R3(T) from the strip table, and VF(T) is the tt VEB table at that current.
+3. VEB(T) = VG0 - (VG0 - VEB0) T/T0 - (η - α) Vt ln(T/T0) is fitted by least squares with T0 at 27 °C, and the largest residual is printed.
+4. R2/R3 nulls dVREF/dT at the centre of the range with the fitted slope, R2/R3 = -dVF/dT / ((k/q) ln n), because all four resistors share one type and their coefficient cancels in the ratios. R4 then gives the target VREF from VREF = R4 (VF/R2 + Vt ln n / R3) (A Sub 1 V Bandgap Reference Circuit, section 2.2, equation (2.1)).
+5. R2a and R2b take the nearest even count of units, because the mirrored sequence of the resistor array places one odd count at its centre, and R4 takes the nearest count. The errors of both ratios, VREF with the rounded counts and the slope that the rounding leaves are printed.
+6. The offset gain is R4/(ZB - ZA), with each branch node's resistance made of R2 in parallel with the PNP's 1/gm, and R3 added on branch B (design review finding R11).
+7. The supply current is estimated as three branch legs at their largest current over the range, plus 3 µA for the opamp and 1.5 µA for the bias leg, cascode bias and start-up, and refused above the budget.
+8. Headroom is checked at the low end of the window, at the worst corner and temperature, as described below.
+
+The thesis's output equation (A Sub 1 V Bandgap Reference Circuit, section 3.4, equation (3.22)) is implemented beside the Banba equation for the rival design. The thesis's own figures are recomputed in the unit tests and only compared with, never used as limits.
+
+Headroom
+~~~~~~~~
+
+The headroom rules read the VSG tables with body effect, so the default window passes with the cascode gate at 0.136 V (design review finding R12).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Node
+     - Rule
+   * - Mirror gate
+     - VDD - VSG of a mirror leg, at least 0.21 V, the opamp's lowest output of 0.16 V plus 50 mV of supply margin. Each leg has at least 1440 µm² of gate, and the longest leg from 10 µm down to 2 µm in 0.5 µm steps that meets the rule is chosen, because at a given area the longer leg has the more output resistance and the better current matching.
+   * - Cascode gate
+     - VDD - 0.15 V - VSG of an 80/0.5 cascode with 0.15 V of body bias, at least four thermal voltages, which the NMOS sink of the cascode bias needs to stay saturated.
+   * - Branch node
+     - the highest VF below VDD less 0.15 V for each of the mirror and the cascode.
+
+A window that misses a rule is refused with a message that names the corner, the temperature and the missing millivolts. For 1.2 V to 1.6 V the mirror gate of 720/2 sits at 0.120 V at sf and -40 °C, 90 mV short.
+
+Results
+~~~~~~~
+
+The figures below are those of views/eldref_bgr.sizing.yaml and views/window_1v62_1v95.sizing.yaml, as ``make sizing`` wrote them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - eldref_bgr
+     - window_1v62_1v95
+   * - unit strip
+     - 0.69 µm × 8.40 µm, 4482 Ω
+     - the same
+   * - VBE fit
+     - VG0 = 1.1011 V, η - α = 5.085, largest residual 34 µV
+     - the same
+   * - slope of VF at 42.5 °C
+     - -1.8294 mV/°C
+     - the same
+   * - R2/R3 exact, R2, R3, R4
+     - 10.2089, 366 kΩ, 35.9 kΩ, 177 kΩ
+     - the same
+   * - counts R2a, R2b, R3, R4
+     - 82, 82, 8, 40
+     - the same
+   * - VREF rounded, residual slope
+     - 0.6056 V, +3.59 µV/°C
+     - the same
+   * - offset gain, ZA, ZB
+     - 5.991, 16.5 kΩ, 46.4 kΩ
+     - the same
+   * - supply current estimate at tt
+     - 14.86 µA
+     - the same
+   * - mirror legs
+     - 240/6, gate 0.213 V at sf, -40 °C, 1.4 V
+     - 144/10, gate 0.384 V at sf, -40 °C, 1.62 V
+   * - cascode gate
+     - 0.136 V
+     - 0.356 V
+
+The fitted slope of VEB over -20 °C to 120 °C at the PTAT current is -1.836 mV/°C, beside the -1.812 mV/°C of the thesis's vertical PNP (A Sub 1 V Bandgap Reference Circuit, section 3.2.2). The two are compared only.
+
+The windows differ in the mirror legs alone so far, because the resistor values follow from the PNP current and the temperature range, which the two windows share. The opamp and the rest of the core are sized in the next stage.
+
+Sizing file
+~~~~~~~~~~~
+
+The file starts with a line that names its generator. Its sections are below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Section
+     - Contents
+   * - pnp
+     - device, n, units of Q1, Q8, QREF and dummies, the kit's step of 6.44 µm and the PTAT current
+   * - resistor
+     - device, unit strip size and resistance, rows of the array, the 60 µm strip at both ends of the range and 27 °C, and whether the simulator models a coefficient
+   * - counts
+     - units of R2a, R2b, R3 and R4, and shorted dummies of each row
+   * - vbe_fit
+     - fitted constants, largest residual and the slope at the centre
+   * - exact, rounding
+     - resistances before rounding, and the errors that rounding leaves
+   * - loop
+     - branch current, branch node resistances, offset gain and supply current estimate
+   * - mirror, headroom
+     - leg and cascode sizes, and each headroom figure with its corner
 
 PNP array
 ---------
@@ -86,11 +221,11 @@ One p-tap guard ring, 0.6 µm wide, surrounds all 25 units in the top cell. It c
 Resistor array
 --------------
 
-eldref_res_array holds R2a, R2b, R3 and R4 as series chains of one unit strip of res_high_po, 0.69 µm wide and 8.45 µm long, each drawn through Magic's device generator. All four resistors share one type, so their temperature coefficient cancels in the ratios that set VREF.
+eldref_res_array holds R2a, R2b, R3 and R4 as series chains of one unit strip of res_high_po, 0.69 µm wide and 8.40 µm long, each drawn through Magic's device generator. All four resistors share one type, so their temperature coefficient cancels in the ratios that set VREF.
 
-The strips form a mirror-symmetric sequence. Each half is built by taking, at every step, the resistor that lags its share the most, and the one resistor of odd count, R4, takes the centre strip. The sequence is folded into three rows of 68, 67 and 68 units in serpentine order, so that positions i and N - 1 - i face each other through the centre, and each resistor's centroid falls on the centre of the array. Each row ends in one shorted dummy strip at each end, tied to VSS.
+The strips form a mirror-symmetric sequence. Each half is built by taking, at every step, the resistor that lags its share the most, and a resistor of odd count takes the centre strip. With the counts of the default sizing all four counts are even. The sequence is folded into three rows of 71, 70 and 71 units in serpentine order, so that positions i and N - 1 - i face each other through the centre, and each resistor's centroid falls on the centre of the array. Each row ends in one shorted dummy strip at each end, tied to VSS.
 
-Strips stand at a pitch of 1.17 µm, the strip width plus the poly resistor spacing of 0.48 µm. Above and below each row every resistor has its own metal2 track, with vias straight onto the strip contacts. Metal3 columns at the sides turn the chains from row to row and carry the ports. A p-tap ring with local interconnect and metal1 around the array ties the substrate and the dummies to VSS. The cell measures 92.07 µm × 42.25 µm, and each resistor's centroid lies at (0.000, 0.000) µm from the centre, as layout/res_array.tcl prints them during ``make``.
+Strips stand at a pitch of 1.17 µm, the strip width plus the poly resistor spacing of 0.48 µm. Above and below each row every resistor has its own metal2 track, with vias straight onto the strip contacts. Metal3 columns at the sides turn the chains from row to row and carry the ports. A p-tap ring with local interconnect and metal1 around the array ties the substrate and the dummies to VSS. The cell measures 95.58 µm × 42.10 µm, and each resistor's centroid lies at (0.000, 0.000) µm from the centre, as layout/res_array.tcl prints them during ``make``.
 
 .. list-table::
    :header-rows: 1

@@ -26,12 +26,12 @@ First review
      - With R3 of 4 units one unit of R2 moves the slope by 22 µV/K, so a null on rounded counts never reaches 1 µV/K and the loop errs after 8 passes.
      - serious
      - Null on exact resistances, round once both ways, keep the smaller box value, and give R3 at least 8 units.
-     - Stage 4. An engine test whose rounded counts bracket the null. R3 holds 8 units in the provisional sizing of stage 1.
+     - Stage 4. An engine test whose rounded counts bracket the null. R3 holds 8 units in the engine's sizing, checked by test sizing-1.2.
    * - R3
      - ngspice applies no temperature coefficient to xhigh_po, so a cell sized from its model card is flat in simulation and about 60 ppm/°C on silicon.
      - serious
      - The core uses res_high_po. Every cell is sized from simulated R(T) tables, and the datasheet says that xhigh_po is flat only in simulation.
-     - Stage 1 draws the array in res_high_po. Stage 2 adds the R(T) table test, stage 7 the rows const_tc and ptat_lin. The study run ``make studies`` shows the flat xhigh_po strip.
+     - Stage 1 draws the array in res_high_po. The engine sizes from the simulated R(T) tables and prints that res_xhigh_po carries no coefficient in the simulator. Tests tables-* compare a table strip with a direct operating point and show the flat res_xhigh_po beside the rising res_high_po. Stage 7 adds the rows const_tc and ptat_lin.
    * - R4
      - With xhigh_po strips, 150 µm² mirrors and small fold loads the untrimmed 3σ of VREF is about 42 mV against the 25 mV row.
      - serious
@@ -51,7 +51,7 @@ First review
      - A window of 1.62 to 1.98 V puts 1.98 V across 1.8 V devices in power-down.
      - serious
      - The engine refuses a window above 1.95 V, and window-following is shown with 1.62 to 1.95 V.
-     - Stage 2. Engine tests of a 1.96 V window and of a window too low for the PMOS threshold.
+     - Tests spec-2.1, spec-3.1 and spec-3.2 (1.95 V read, 1.951 V and 1.96 V refused), engine-2.1 through bin/eldref, and engine-2.2 and headroom-3.1 for windows too low for the PMOS threshold, which name the corner and the missing millivolts.
    * - R8
      - With n = 1 and a dead start-up VREF sits near 0 V, and a box value over the measured mean is not finite.
      - minor
@@ -71,12 +71,12 @@ First review
      - The offset gain was written as R4/R3 and the mirror as 150 µm², which puts the mirror gate at 0.086 V.
      - minor
      - The engine uses R4/(ZB - ZA), and mirrors are sized for headroom first at 120/6.
-     - Stages 2 and 3. Engine test of the offset gain against a simulated offset step.
+     - Test equations-3.2 by hand, and engine-6.3, where a ±1 mV offset step in a loop of kit PNPs with an ideal mirror gives 6.04 against the engine's 5.99. Stage 3 repeats the step on the transistor-level core.
    * - R12
      - The cascode gate sits at 0.104 V with body effect, so a refusal rule of 0.15 V refuses the default window.
      - minor
      - The MOS tables include body effect, and the headroom rule reads them.
-     - Stage 2. Sizing of the default window without refusal.
+     - Test engine-1.1, the default window sized with the cascode gate at 0.136 V, engine-7.2, the same gate in a direct simulation with body bias, and headroom-4.1 and 4.2 on both sides of the cascode rule.
    * - R13
      - The first opamp split gives 364 nV/√Hz at the input, about 2.1 µV/√Hz at VREF.
      - minor
@@ -86,7 +86,7 @@ First review
      - The kit's sf section has the slow PMOS, against its header.
      - minor
      - Worst corners are picked by simulated value, never by name.
-     - Stage 2. The device tables record the worst corner of each quantity.
+     - The headroom rules pick the corner by simulated value and the sizing file names it (sf for the mirror and cascode gates). Tests tables-* find sf as the corner of the highest PMOS VSG, and headroom-1.1 to 1.3 check the pick with the lowest value planted first, last and in the middle.
 
 Second review
 -------------

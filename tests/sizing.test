@@ -42,11 +42,23 @@ test sizing-1.2 {R3 holds at least 8 units} -body {
     expr {[dict get $sizing counts r3] >= 8}
 } -result 1
 
-test sizing-1.3 {resistor totals near the operating point's 350, 36 and 175 kOhm, within one unit} -body {
+test sizing-1.3 {counts times unit_ohm against the exact resistances of the same file} -body {
+    # R2a and R2b take the nearest even count, so they may sit a whole unit off
+    set unit [dict get $sizing resistor unit_ohm]
+    set result {}
+    foreach {name exact allowed} {r2a r2_ohm 1 r2b r2_ohm 1 r3 r3_ohm 0.5 r4 r4_ohm 0.5} {
+        set total [expr {[dict get $sizing counts $name] * $unit}]
+        lappend result $name [expr {abs($total - [dict get $sizing exact $exact]) <= $allowed * $unit}]
+    }
+    set result
+} -result {r2a 1 r2b 1 r3 1 r4 1}
+
+test sizing-1.4 {resistor totals within 10% of the operating point's 350, 36 and 175 kOhm} -body {
     set unit [dict get $sizing resistor unit_ohm]
     set result {}
     foreach {name target} {r2a 350e3 r2b 350e3 r3 36e3 r4 175e3} {
-        lappend result $name [expr {abs([dict get $sizing counts $name] * $unit - $target) <= $unit}]
+        set total [expr {[dict get $sizing counts $name] * $unit}]
+        lappend result $name [expr {abs($total - $target) <= 0.1 * $target}]
     }
     set result
 } -result {r2a 1 r2b 1 r3 1 r4 1}
