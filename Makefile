@@ -4,10 +4,11 @@ MAGIC = magic -dnull -noconsole -rcfile $(MAGICRC)
 XSCHEM = xschem -q -x -n -s --rcfile xschem/xschemrc
 SIZING = views/eldref_bgr.sizing.yaml
 ARRAYS = eldref_pnp_array eldref_res_array
+CELLS = $(ARRAYS) eldref_opamp eldref_bgr
 WINDOWS = $(basename $(notdir $(wildcard spec/*.yaml)))
 ENGINE = bin/eldref $(wildcard tcl/eldref/*.tcl)
 
-.PHONY: all layouts netlists schematics sizing check-sizing test check-layout signoff studies clean
+.PHONY: all layouts netlists schematics sizing check-sizing test check-layout check-mismatch signoff loop studies clean
 
 all: layouts netlists
 
@@ -49,7 +50,7 @@ build/gds/eldref_res_array.gds: layout/res_array.tcl $(SIZING)
 
 # schematics and netlists
 
-schematics: xschem/eldref_pnp_array.sch xschem/eldref_res_array.sch
+schematics: xschem/eldref_pnp_array.sch xschem/eldref_res_array.sch xschem/eldref_opamp.sch xschem/eldref_bgr.sch
 
 xschem/eldref_pnp_array.sch: xschem/pnp_array.tcl $(SIZING)
 	tclsh xschem/pnp_array.tcl
@@ -57,7 +58,17 @@ xschem/eldref_pnp_array.sch: xschem/pnp_array.tcl $(SIZING)
 xschem/eldref_res_array.sch: xschem/res_array.tcl $(SIZING)
 	tclsh xschem/res_array.tcl
 
-netlists: $(ARRAYS:%=build/netlist/%.spice)
+# the scripts place labels on the pins they read from the symbols
+xschem/eldref_opamp.sch: xschem/opamp.tcl xschem/typeset.tcl xschem/eldref_opamp.sym $(SIZING)
+	tclsh xschem/opamp.tcl
+
+xschem/eldref_bgr.sch: xschem/bgr.tcl xschem/typeset.tcl $(CELLS:%=xschem/%.sym) $(SIZING)
+	tclsh xschem/bgr.tcl
+
+netlists: $(CELLS:%=build/netlist/%.spice)
+
+# xschem writes the subcircuits of eldref_bgr's children into the same netlist
+build/netlist/eldref_bgr.spice: xschem/eldref_opamp.sch xschem/eldref_opamp.sym $(ARRAYS:%=xschem/%.sch) $(ARRAYS:%=xschem/%.sym)
 
 build/netlist/%.spice: xschem/%.sch xschem/%.sym
 	@mkdir -p build/netlist $(HOME)/.xschem
@@ -76,15 +87,33 @@ build/mag/eldref_pnp_array.mag: build/gds/eldref_pnp_array.gds
 test: all
 	tclsh tests/all.tcl
 
+# stands in for the mismatch row, whose statistic signoff judges as mean plus and minus 3 sigma
+check-mismatch: build/netlist/eldref_bgr.spice
+	bin/eldref mismatch $<
+
 signoff: all
 	signoff run signoff/eldref_bgr.toml
 
 clean:
 	rm -rf build
 
+# loop gain and phase margin of the schematic at every corner and supply end, outside ci
+CORNERS = tt ss ff sf fs ss_rlow sf_rlow ff_rhigh
+
+loop: build/netlist/eldref_bgr.spice
+	@mkdir -p build
+	for corner in $(CORNERS); do \
+		signoff sim signoff/eldref_bgr.toml loop --schematic --corner $$corner --samples 0 --at vdd=1.4,1.95 \
+			| grep '^loop ' || exit 1; \
+	done | tee build/loop.txt
+
 # studies outside ci
 
-studies: build/studies/resistor_tc.out
+studies: build/studies/resistor_tc.out build/studies/loop_step.out
+
+build/studies/loop_step.out: studies/loop_step.tcl build/netlist/eldref_bgr.spice
+	@mkdir -p build/studies
+	tclsh studies/loop_step.tcl | tee $@
 
 build/studies/models.spice:
 	@mkdir -p build/studies

@@ -3,7 +3,7 @@ Eldref design
 
 eldref_bgr is a current-mode bandgap reference of the Banba kind (A Sub 1 V Bandgap Reference Circuit, section 2.2). Two PNP branches carry equal currents from a PMOS mirror. Branch A holds one PNP unit Q1 shunted by R2a, and branch B holds eight units Q8 in series with R3, shunted by R2b. An opamp holds the two branch nodes at the same voltage, and a third mirror leg copies the branch current into R4, which gives VREF.
 
-This release draws the two matched arrays of the core. The opamp, the mirrors, start-up and power-down follow, and the parts that are still missing are listed in signoff/pending.
+The whole core exists as an xschem schematic and is proved in ngspice at every corner of the specification. The two matched arrays of the core are also laid out. The layout of the rest of the core follows, and the parts that are still missing are listed in signoff/pending.
 
 Sizing engine
 -------------
@@ -81,14 +81,15 @@ Sizing steps
 
 The engine works in this order, and ``bin/eldref size`` prints one line for each step.
 
-1. R3 sets the PTAT current of each branch, R3 = Vt ln n / I at 27 °C, and is made of 8 unit strips. The unit strip length comes from the R(L) line at 27 °C, rounded to 0.01 µm.
-2. The PTAT current over the range is Vt ln n / R3(T), with R3(T) from the strip table, and VF(T) is the tt VEB table at that current.
+1. ΔVF is the difference of the VEB table at the PNP current and at an eighth of it, which is the voltage that one Q1 and the eight Q8 units develop at equal currents. At 27 °C it is 54.43 mV against Vt ln n of 53.79 mV, because the kit's PNP has an emission coefficient of about 1.012. R3 = ΔVF / I at 27 °C sets the PTAT current of each branch, and is made of 8 unit strips. The unit strip length comes from the R(L) line at 27 °C, rounded to 0.01 µm.
+2. The PTAT current over the range solves I = ΔVF(T, I) / R3(T), with R3(T) from the strip table, and VF(T) is the tt VEB table at that current.
 3. VEB(T) = VG0 - (VG0 - VEB0) T/T0 - (η - α) Vt ln(T/T0) is fitted by least squares with T0 at 27 °C, and the largest residual is printed.
-4. R2/R3 nulls dVREF/dT at the centre of the range with the fitted slope, R2/R3 = -dVF/dT / ((k/q) ln n), because all four resistors share one type and their coefficient cancels in the ratios. R4 then gives the target VREF from VREF = R4 (VF/R2 + Vt ln n / R3) (A Sub 1 V Bandgap Reference Circuit, section 2.2, equation (2.1)).
+4. R2/R3 nulls dVREF/dT at the centre of the range, R2/R3 = -(dVF/dT) / (dΔVF/dT), with the fitted slope of VF and the slope of ΔVF over one 5 °C step, because all four resistors share one type and their coefficient cancels in the ratios. R4 then gives the target VREF from VREF = R4 (VF/R2 + ΔVF/R3), which is the Banba equation (A Sub 1 V Bandgap Reference Circuit, section 2.2, equation (2.1)) with the simulated ΔVF in place of Vt ln n. With Vt ln n the first sizing of this core peaked near 80 °C in simulation and gave 44 ppm/°C at tt, against 22 ppm/°C with the simulated ΔVF.
 5. R2a and R2b take the nearest even count of units, because the mirrored sequence of the resistor array places one odd count at its centre, and R4 takes the nearest count. The errors of both ratios, VREF with the rounded counts and the slope that the rounding leaves are printed.
 6. The offset gain is R4/(ZB - ZA), with each branch node's resistance made of R2 in parallel with the PNP's 1/gm, and R3 added on branch B (design review finding R11).
 7. The supply current is estimated as three branch legs at their largest current over the range, plus 3 µA for the opamp and 1.5 µA for the bias leg, cascode bias and start-up, and refused above the budget.
-8. Headroom is checked at the low end of the window, at the worst corner and temperature, as described below.
+8. Headroom is checked at the low end of the window, at the worst corner and temperature, as described below, and it sets the mirror legs and the opamp's input pair.
+9. The devices of eldref_bgr and eldref_opamp are written by instance name, with the bias leg scaled from the mirror legs to carry 1 µA.
 
 The thesis's output equation (A Sub 1 V Bandgap Reference Circuit, section 3.4, equation (3.22)) is implemented beside the Banba equation for the rival design. The thesis's own figures are recomputed in the unit tests and only compared with, never used as limits.
 
@@ -108,6 +109,8 @@ The headroom rules read the VSG tables with body effect, so the default window p
      - VDD - 0.15 V - VSG of an 80/0.5 cascode with 0.15 V of body bias, at least four thermal voltages, which the NMOS sink of the cascode bias needs to stay saturated.
    * - Branch node
      - the highest VF below VDD less 0.15 V for each of the mirror and the cascode.
+   * - Opamp tail
+     - VF at the top of the range less VGS of the input pair at 0.5 µA, with the tail node as body bias, at least four thermal voltages for the tail sink. The narrowest pair of length 2.8 µm and at least 157 µm² that meets the rule is chosen.
 
 A window that misses a rule is refused with a message that names the corner, the temperature and the missing millivolts. For 1.2 V to 1.6 V the mirror gate of 720/2 sits at 0.120 V at sf and -40 °C, 90 mV short.
 
@@ -123,39 +126,45 @@ The figures below are those of views/eldref_bgr.sizing.yaml and views/window_1v6
      - eldref_bgr
      - window_1v62_1v95
    * - unit strip
-     - 0.69 µm × 8.40 µm, 4482 Ω
+     - 0.69 µm × 8.51 µm, 4534 Ω
      - the same
    * - VBE fit
-     - VG0 = 1.1011 V, η - α = 5.085, largest residual 34 µV
+     - VG0 = 1.1015 V, η - α = 5.064, largest residual 33.5 µV
      - the same
    * - slope of VF at 42.5 °C
-     - -1.8294 mV/°C
+     - -1.8288 mV/°C
+     - the same
+   * - ΔVF at 27 °C, its slope
+     - 54.43 mV, 182.4 µV/°C
      - the same
    * - R2/R3 exact, R2, R3, R4
-     - 10.2089, 366 kΩ, 35.9 kΩ, 177 kΩ
+     - 10.0241, 364 kΩ, 36.3 kΩ, 177 kΩ
      - the same
    * - counts R2a, R2b, R3, R4
-     - 82, 82, 8, 40
+     - 80, 80, 8, 39
      - the same
    * - VREF rounded, residual slope
-     - 0.6056 V, +3.59 µV/°C
+     - 0.6018 V, -2.15 µV/°C
      - the same
    * - offset gain, ZA, ZB
-     - 5.991, 16.5 kΩ, 46.4 kΩ
+     - 5.860, 16.5 kΩ, 46.6 kΩ
      - the same
    * - supply current estimate at tt
-     - 14.86 µA
+     - 14.95 µA
      - the same
    * - mirror legs
      - 240/6, gate 0.213 V at sf, -40 °C, 1.4 V
-     - 144/10, gate 0.384 V at sf, -40 °C, 1.62 V
+     - 144/10, gate 0.383 V at sf, -40 °C, 1.62 V
    * - cascode gate
      - 0.136 V
      - 0.356 V
+   * - input pair, opamp tail
+     - 128/2.8, 0.138 V at fs, 125 °C
+     - the same
 
 The fitted slope of VEB over -20 °C to 120 °C at the PTAT current is -1.836 mV/°C, beside the -1.812 mV/°C of the thesis's vertical PNP (A Sub 1 V Bandgap Reference Circuit, section 3.2.2). The two are compared only.
 
-The windows differ in the mirror legs alone so far, because the resistor values follow from the PNP current and the temperature range, which the two windows share. The opamp and the rest of the core are sized in the next stage.
+The windows differ in the mirror legs alone so far, because the resistor values follow from the PNP current and the temperature range, which the two windows share, and the opamp tail does not depend on the supply.
 
 Sizing file
 ~~~~~~~~~~~
@@ -173,14 +182,276 @@ The file starts with a line that names its generator. Its sections are below.
      - device, unit strip size and resistance, rows of the array, the 60 µm strip at both ends of the range and 27 °C, and whether the simulator models a coefficient
    * - counts
      - units of R2a, R2b, R3 and R4, and shorted dummies of each row
-   * - vbe_fit
-     - fitted constants, largest residual and the slope at the centre
+   * - vbe_fit, ptat
+     - fitted constants, largest residual and the slope at the centre, and ΔVF at 27 °C beside Vt ln n with its slope
    * - exact, rounding
      - resistances before rounding, and the errors that rounding leaves
    * - loop
      - branch current, branch node resistances, offset gain and supply current estimate
    * - mirror, headroom
      - leg and cascode sizes, and each headroom figure with its corner
+   * - stacks, devices, opamp
+     - the length of each always-on stack, and W and L of every device of eldref_bgr and eldref_opamp by instance name
+
+Core reference
+--------------
+
+Circuit
+~~~~~~~
+
+Three PMOS mirror legs MA, MB and M4 share the mirror gate MG and feed branch A, branch B and R4 through the cascodes MCA, MCB and MC4, whose gates share CG. The opamp XOP senses VB at its non-inverting input INP and VA at its inverting input INN, and drives MG. A rise of the branch current raises VB more than VA, because branch B has the larger resistance (ZB against ZA), so the opamp raises MG and takes the current back down.
+
+A narrow fourth leg ML of the same mirror, outside the matched group, carries about 1 µA through its cascode MCL into the NMOS diode MNB. Its gate voltage NB biases the opamp's tail, the sink MNCG of the cascode bias diode MPCG, and the opamp's own bias diodes. The opamp and the core therefore share one zero-current state, which the start-up circuit leaves.
+
+The opamp eldref_opamp is a folded cascode. The NMOS input pair MIN1 and MIN2 works in weak inversion and sits on the tail MT. The PMOS fold sources MF1 and MF2 take their gate from the opamp's output, so that they follow the mirror gates. In a state where MG has fallen to VSS their current grows with the core's and always exceeds the tail current, so the fold nodes cannot starve and hold the loop in a high state, as they did with fold sources biased from NB in a probe of this circuit. The PMOS fold cascodes MFC1 and MFC2 feed a low-voltage cascoded NMOS mirror, MNC1 and MNC2 over MNM1 and MNM2, whose output side drives MG. The cascode gates PCB and NCB come from the diodes MPPC and MNNC.
+
+Cc of 2.9 pF from MG to VDD sets the dominant pole and holds the mirror gates on VDD at high frequency. Cout of 4.8 pF loads VREF. Both are cap_mim_m3_1 with the top plate on MG and VREF.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Description
+   * - VDD
+     - supply
+     - 1.4 V to 1.95 V
+   * - VSS
+     - ground
+     - substrate and PNP collectors
+   * - VREF
+     - output
+     - 0.6 V, about 180 kΩ output resistance with 4.8 pF on chip
+   * - PD
+     - input
+     - 1.8 V logic referred to VSS, high powers the block down and pulls VREF to VSS
+
+Start-up
+~~~~~~~~
+
+The start-up compares VA with the emitter voltage EREF of the rim unit QREF of the PNP array. QREF is biased by an always-on stack MRA of six long PMOS in series, with their gates on PD, which carries tens of nanoamps. The comparator is the NMOS pair MS1 (gate VA) and MS2 (gate EREF) on a tail MST, which mirrors the always-on stack MTA of four devices through MTB. The stack MSP of eight devices pulls the sense node S up with about half the tail current. While VA lies below EREF, S stays high, and after the inverter MV1P and MV1N and the NOR gate of S1 and PD the signal KICK turns on MKM and MKC, which pull MG and CG towards VSS. Once VA rises above EREF, MS1 takes the tail current, S falls to the pair's common source and KICK falls to VSS, so MKM and MKC are off with their gates at VSS. Long devices of 0.42/2 keep their leakage into MG and CG far below the fold current. A 1/0.15 PD pull-up on MG leaked about 24 nA into MG at fs and 125 °C and cut the opamp's gain in the loop to 28 dB in a probe, which is why every switch on MG, CG and VREF is long.
+
+The start-up rows and the release margin of finding P7 are measured by the start-up benches of the next stage. Every bench of this stage reaches the running state from a supply ramp.
+
+Power-down
+~~~~~~~~~~
+
+PD high turns MPDM and MPDC on, which pull MG and CG to VDD and so switch off every mirror leg and the fold sources. MNDN pulls NB to VSS and turns off the tail and the bias sinks, and MNDV ties VREF to VSS. The always-on stacks take their gates from PD and switch off, and the NOR gate holds KICK low. PD low releases all of them together. The inverter MPDI and MNDI that makes PDB has a long PMOS, because PD at 1.8 V leaves its gate only 0.15 V below a supply of 1.95 V, and a 1/0.15 device drew 1.03 µA there at ff and 125 °C.
+
+Devices
+~~~~~~~
+
+The sizes below are those of views/eldref_bgr.sizing.yaml. The engine sets the mirror legs, the cascodes, the bias leg and the input pair from its rules, and carries the other sizes as the plan's starting values.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Devices
+     - W/L (µm)
+     - Current at tt, 27 °C
+     - Set by
+   * - MA, MB, M4
+     - 240/6
+     - 3.4 µA
+     - mirror gate headroom, at least 1440 µm² each
+   * - MCA, MCB, MC4
+     - 80/0.5
+     - 3.4 µA
+     - cascode gate headroom
+   * - ML, MCL
+     - 71/6, 24/0.5
+     - 1 µA
+     - the bias leg's share of the branch current
+   * - MNB, MNCG, MPCG
+     - 20/4, 20/4, 10/10
+     - 1 µA
+     - cascode gate near 0.14 V at sf, -40 °C, 1.4 V
+   * - MIN1, MIN2
+     - 128/2.8
+     - 0.5 µA each
+     - opamp tail headroom at 125 °C
+   * - MT
+     - 20/4
+     - 1 µA
+     - bias from NB
+   * - MF1, MF2
+     - 96/8
+     - 1 µA each
+     - gate on the opamp output
+   * - MFC1, MFC2, MNC1, MNC2
+     - 40/2, 80/4
+     - 0.5 µA
+     - gain of the folded cascode
+   * - MNM1, MNM2
+     - 80/12
+     - 0.5 µA
+     - matching, 960 µm² each
+   * - MPPC, MNPC, MPNC, MNNC
+     - 10/12, 10/4, 48/8, 10/12
+     - 0.5 µA
+     - cascode biases PCB and NCB
+   * - MRA, MTA, MSP
+     - 0.42/20 in stacks of 6, 4 and 8
+     - tens of nA
+     - always-on start-up branches
+   * - CC, CO
+     - 38 × 38, 49 × 49
+     - none
+     - 2.9 pF and 4.8 pF
+
+Results
+~~~~~~~
+
+The figures below come from ``signoff run signoff/eldref_bgr.toml`` on the committed schematic, which judges each row at every corner and at every point of its ``at`` list. eldref_bgr has no layout yet, so these are schematic figures. signoff writes them to build/signoff/eldref_bgr/spec/table.md.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Least
+     - Greatest
+     - Worst at
+   * - tc
+     - ≤ 60 ppm/°C
+     - 21.5
+     - 25.1
+     - sf_rlow, 1.4 V
+   * - line
+     - ≤ 3 mV
+     - 0.16
+     - 0.59
+     - ss, -40 °C
+   * - psrr
+     - ≥ 40 dB
+     - 52.9
+     - 66.9
+     - ss, -40 °C, 1.95 V
+   * - idd
+     - ≤ 25 µA
+     - 12.0
+     - 20.1
+     - sf_rlow, -40 °C, 1.95 V
+   * - vref
+     - 0.57 V to 0.63 V
+     - 0.598
+     - 0.603
+     - ss, 27 °C, 1.95 V
+   * - pd_idd
+     - ≤ 1 µA
+     - 4.4e-5
+     - 0.374
+     - fs, 27 °C, 1.95 V
+   * - pd_vref
+     - ≤ 10 mV
+     - 2.1e-5
+     - 0.018
+     - ss, 125 °C, 1.95 V
+
+The mismatch row is judged by signoff as the mean plus and minus three sigma of VREF against its limit of 0.025 V, which a 0.6 V reference can never meet, so it stands open with a reason that starts with 'tool:'. ``make check-mismatch`` stands in. It runs the same 40 fixed seeds of the kit's mismatch models at tt, 27 °C and 1.8 V, each VREF after a supply ramp, and gave VREF from 0.5939 V to 0.6131 V with three sigma of 14.5 mV, against signoff's own spread of the same samples of 14.5 mV.
+
+Loop
+~~~~
+
+The loop bench, benches/loop.tcl, is a command bench of signoff. It cuts the opamp's output from MG in a copy of the schematic netlist, measures the return ratio there by Middlebrook's double injection, and prints loop_gain_db and phase_margin_deg. It also puts a source in series with the opamp's INN input and prints gain_db, the opamp's gain at 10 Hz with its bias following the mirror gates as in operation, and it fails when the output does not rise with INP. The bench runs on the schematic only, through ``signoff sim signoff/eldref_bgr.toml loop --schematic``. The design targets are 66 dB of opamp gain and 45° of phase margin.
+
+The table below is the output of ``make loop`` on the committed schematic, each corner at its own temperature and at both supply ends.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - VDD
+     - gain_db
+     - loop_gain_db
+     - phase_margin_deg
+   * - tt
+     - 1.4 V
+     - 68.8
+     - 65.8
+     - 68.7
+   * - tt
+     - 1.95 V
+     - 71.7
+     - 61.1
+     - 68.7
+   * - ss
+     - 1.4 V
+     - 73.0
+     - 57.4
+     - 65.5
+   * - ss
+     - 1.95 V
+     - 70.6
+     - 65.5
+     - 65.5
+   * - ff
+     - 1.4 V
+     - 69.3
+     - 74.6
+     - 71.1
+   * - ff
+     - 1.95 V
+     - 71.6
+     - 58.9
+     - 71.2
+   * - sf
+     - 1.4 V
+     - 71.3
+     - 56.8
+     - 65.5
+   * - sf
+     - 1.95 V
+     - 69.4
+     - 65.3
+     - 65.3
+   * - fs
+     - 1.4 V
+     - 71.7
+     - 71.9
+     - 71.3
+   * - fs
+     - 1.95 V
+     - 69.6
+     - 58.4
+     - 71.3
+   * - ss_rlow
+     - 1.4 V
+     - 71.1
+     - 83.2
+     - 71.4
+   * - ss_rlow
+     - 1.95 V
+     - 70.2
+     - 58.3
+     - 71.4
+   * - sf_rlow
+     - 1.4 V
+     - 71.3
+     - 56.4
+     - 65.5
+   * - sf_rlow
+     - 1.95 V
+     - 68.7
+     - 66.0
+     - 65.4
+   * - ff_rhigh
+     - 1.4 V
+     - 72.7
+     - 58.9
+     - 65.7
+   * - ff_rhigh
+     - 1.95 V
+     - 67.7
+     - 63.4
+     - 65.4
+
+The return ratio at MG comes out negative at DC, near -1800 at tt, because the fold sources take their gate from the opamp's own output and so give the opamp alone a negative output conductance with MG cut. The closed loop is stable by the Nyquist criterion, and the bench counts the phase margin from -180°. A second simulation bears this out. In ``make studies``, studies/loop_step.tcl steps 20 nA into MG of the running schematic, and MG settles with 0.31% overshoot at tt, 27 °C and 1.8 V, 3.51% at sf, -40 °C and 1.4 V and none at fs, 125 °C and 1.4 V, as the 65° to 71° of margin lead one to expect.
+
+Comparisons
+~~~~~~~~~~~
+
+tests/core.test compares two figures that signoff does not simulate again with the engine's sizing. VREF of the schematic at tt, 27 °C and 1.8 V is 0.60201 V against 0.60183 V from the Banba equation with the fitted VF, the simulated ΔVF and the sized resistors. A step of ±1 mV in series with the opamp's INN input moves VREF by 5.87 mV per mV against the engine's offset gain R4/(ZB - ZA) of 5.86 (design review finding R11).
 
 PNP array
 ---------
@@ -221,11 +492,11 @@ One p-tap guard ring, 0.6 µm wide, surrounds all 25 units in the top cell. It c
 Resistor array
 --------------
 
-eldref_res_array holds R2a, R2b, R3 and R4 as series chains of one unit strip of res_high_po, 0.69 µm wide and 8.40 µm long, each drawn through Magic's device generator. All four resistors share one type, so their temperature coefficient cancels in the ratios that set VREF.
+eldref_res_array holds R2a, R2b, R3 and R4 as series chains of one unit strip of res_high_po, 0.69 µm wide and 8.51 µm long, each drawn through Magic's device generator. All four resistors share one type, so their temperature coefficient cancels in the ratios that set VREF.
 
-The strips form a mirror-symmetric sequence. Each half is built by taking, at every step, the resistor that lags its share the most, and a resistor of odd count takes the centre strip. With the counts of the default sizing all four counts are even. The sequence is folded into three rows of 71, 70 and 71 units in serpentine order, so that positions i and N - 1 - i face each other through the centre, and each resistor's centroid falls on the centre of the array. Each row ends in one shorted dummy strip at each end, tied to VSS.
+The strips form a mirror-symmetric sequence. Each half is built by taking, at every step, the resistor that lags its share the most, and a resistor of odd count takes the centre strip. With the counts of the default sizing R4 alone is odd. The sequence is folded into three rows of 69 units each in serpentine order, so that positions i and N - 1 - i face each other through the centre, and each resistor's centroid falls on the centre of the array. Each row ends in one shorted dummy strip at each end, tied to VSS.
 
-Strips stand at a pitch of 1.17 µm, the strip width plus the poly resistor spacing of 0.48 µm. Above and below each row every resistor has its own metal2 track, with vias straight onto the strip contacts. Metal3 columns at the sides turn the chains from row to row and carry the ports. A p-tap ring with local interconnect and metal1 around the array ties the substrate and the dummies to VSS. The cell measures 95.58 µm × 42.10 µm, and each resistor's centroid lies at (0.000, 0.000) µm from the centre, as layout/res_array.tcl prints them during ``make``.
+Strips stand at a pitch of 1.17 µm, the strip width plus the poly resistor spacing of 0.48 µm. Above and below each row every resistor has its own metal2 track, with vias straight onto the strip contacts. Metal3 columns at the sides turn the chains from row to row and carry the ports. A p-tap ring with local interconnect and metal1 around the array ties the substrate and the dummies to VSS. The cell measures 93.24 µm × 42.43 µm, and each resistor's centroid lies at (0.000, 0.000) µm from the centre, as layout/res_array.tcl prints them during ``make``.
 
 .. list-table::
    :header-rows: 1
@@ -252,7 +523,7 @@ Strips stand at a pitch of 1.17 µm, the strip width plus the poly resistor spac
 Schematics
 ----------
 
-The xschem schematics of both arrays are typed out from the sizing file by xschem/pnp_array.tcl and xschem/res_array.tcl, which are committed beside their output. Each array unit is its own instance of the kit's symbol, and the dummies are drawn too. The make rules netlist them with xschem into build/netlist, where signoff matches the layouts against them. CI writes both schematics again and stops if they differ from the committed ones.
+The xschem schematics of both arrays, the opamp and the core are typed out from the sizing file by xschem/pnp_array.tcl, xschem/res_array.tcl, xschem/opamp.tcl and xschem/bgr.tcl, which are committed beside their output. The last two place a label on every pin, at the position that xschem/typeset.tcl reads from the symbol, and take the sizes of every device from the sizing's devices, opamp and stacks sections. Each array unit is its own instance of the kit's symbol, and the dummies are drawn too. The make rules netlist them with xschem into build/netlist, where signoff matches the layouts against them. CI writes every schematic again and stops if one differs from the committed file.
 
 Layout check
 ------------

@@ -21,7 +21,7 @@ First review
      - At tt and 27 °C the mirror gates move 0.55 V over the supply window. An opamp with a plain NMOS mirror load gives 45 to 50 dB, so VREF moves 8.7 mV and PSRR at 1 kHz is 30 to 36 dB.
      - serious
      - Folded cascode with a low-voltage cascoded NMOS mirror, at least 66 dB at every corner, output reaching 0.16 V at sf, -40 °C and 1.4 V.
-     - Stage 3. Rows line and psrr at every corner, the loop bench's gain, and the crossing case sf, -40 °C, 1.4 V.
+     - Rows line and psrr at every corner and every point of their ``at`` lists in ``signoff run``, met on the schematic with 0.59 mV and 52.9 dB at worst. The loop bench prints the opamp's gain in the loop, 67.7 dB to 73.0 dB over every corner and supply end in ``make loop``. At sf, -40 °C and 1.4 V the psrr row gives 55.6 dB, 15.6 dB above the limit. The crossing study outside CI is the next stage's.
    * - R2
      - With R3 of 4 units one unit of R2 moves the slope by 22 µV/K, so a null on rounded counts never reaches 1 µV/K and the loop errs after 8 passes.
      - serious
@@ -36,7 +36,7 @@ First review
      - With xhigh_po strips, 150 µm² mirrors and small fold loads the untrimmed 3σ of VREF is about 42 mV against the 25 mV row.
      - serious
      - Budget from the kit's mismatch coefficients with an offset gain of 5.8, res_high_po, 720 µm² mirrors and opamp loads of 400 µm² or more.
-     - Stage 1 places Q1 and Q8 in common centroid, checked by guard_ring-3.2 to 3.4, and interdigitates the resistors. Stage 3 adds the mismatch row, stage 6 the 500-sample run.
+     - Stage 1 places Q1 and Q8 in common centroid, checked by guard_ring-3.2 to 3.4, and interdigitates the resistors. The schematic gives three sigma of 14.5 mV over the row's 40 seeds in ``make check-mismatch``, which stands in for the row while signoff judges its statistic as mean plus and minus three sigma. Stage 6 adds the 500-sample run.
    * - R5
      - A sense stage fed from the core current is dead in the zero-current state, so the start-up device never turns on.
      - serious
@@ -56,12 +56,12 @@ First review
      - With n = 1 and a dead start-up VREF sits near 0 V, and a box value over the measured mean is not finite.
      - minor
      - tc_ppm divides by the nominal 0.6 V, and the start-up holds VA at a CTAT level.
-     - Stage 4. The fault entry for n = 1 with fails = "spec:tc".
+     - benches/temp.sp divides the box spread by the nominal 0.6 V, so tc_ppm stays finite for a dead block. The fault entry for n = 1 with fails = "spec:tc" is stage 4's.
    * - R9
      - idd_pd_ua near 1e-5 and vref_pd_mv near 1e-6 trip signoff's unit prefix rule.
      - minor
      - Both figures are listed under the supply bench's as_printed.
-     - Stage 3. Rows pd_idd and pd_vref.
+     - The supply bench lists idd_pd_ua and vref_pd_mv under as_printed, and rows pd_idd and pd_vref are met on the schematic with 0.374 µA and 0.018 mV at worst.
    * - R10
      - Each kit PNP cell has its own collector ring, so a check that looks for any ring passes without the guard ring.
      - minor
@@ -71,7 +71,7 @@ First review
      - The offset gain was written as R4/R3 and the mirror as 150 µm², which puts the mirror gate at 0.086 V.
      - minor
      - The engine uses R4/(ZB - ZA), and mirrors are sized for headroom first at 120/6.
-     - Test equations-3.2 by hand, and engine-6.3, where a ±1 mV offset step in a loop of kit PNPs with an ideal mirror gives 6.04 against the engine's 5.99. Stage 3 repeats the step on the transistor-level core.
+     - Test equations-3.2 by hand, engine-6.3 on a loop of kit PNPs with an ideal mirror, and core-1.3, where a ±1 mV step at the opamp's INN input of the transistor-level schematic moves VREF by 5.87 mV per mV against the engine's 5.86.
    * - R12
      - The cascode gate sits at 0.104 V with body effect, so a refusal rule of 0.15 V refuses the default window.
      - minor

@@ -133,13 +133,26 @@ proc headroom_deck {device} {
     return [join $lines \n]\n
 }
 
+# one Q1 against eight units at the same current
+proc ptat_deck {} {
+    set lines [list "* eldref delta VF at 27 C" ".lib [eldref::ngspice::library] tt" ".temp 27" \
+        "xq1 0 0 one sky130_fd_pr__pnp_05v5_W3p40L3p40" "ione 0 one 1.5u"]
+    for {set unit 0} {$unit < 8} {incr unit} {
+        lappend lines "xq8_$unit 0 0 eight sky130_fd_pr__pnp_05v5_W3p40L3p40"
+    }
+    lappend lines "ieight 0 eight 1.5u" .control op \
+        {echo "veb_one = $&v(one)"} {echo "veb_eight = $&v(eight)"} .endc .end
+    return [join $lines \n]\n
+}
+
 # simulations
 set logs {}
 if {$refused} {
     set failure "the default sizing was refused: $result"
 } elseif {[catch {
     eldref::ngspice::run_all $work [dict create \
-        loop [loop_deck] mirror [headroom_deck mirror] cascode [headroom_deck cascode]]
+        loop [loop_deck] mirror [headroom_deck mirror] cascode [headroom_deck cascode] \
+        ptat [ptat_deck]]
 } logs]} {
     set failure $logs
 }
@@ -251,19 +264,29 @@ test engine-4.1 {fitted slope at the centre against a central difference of the 
 
 # resistances
 
-test engine-5.1 {R2/R3 against -slope / ((k/q) ln 8) by hand} -body {
-    set hand [expr {-[dict get $result slope] / (8.617333262e-5 * log(8))}]
+test engine-5.1 {R2/R3 against -slope of VF over the slope of delta VF, by hand} -body {
+    set hand [expr {-[dict get $result slope] / [dict get $result dvf slope]}]
     set exact [dict get $result exact]
     list [near [dict get $exact ratio] $hand 1e-6] \
         [near [expr {[dict get $exact r2] / [dict get $exact r3]}] $hand 1e-6]
 } -result {1 1}
 
-test engine-5.2 {R4 against VREF / (VF/R2 + Vt ln n / R3) by hand} -body {
+test engine-5.2 {R4 against VREF / (VF/R2 + delta VF / R3) by hand} -body {
     set exact [dict get $result exact]
-    set thermal [expr {8.617333262e-5 * 300.15}]
     set hand [expr {0.6 / ([dict get $result fit veb0] / [dict get $exact r2]
-        + $thermal * log(8) / [dict get $exact r3])}]
+        + [dict get $result dvf anchor] / [dict get $exact r3])}]
     near [dict get $exact r4] $hand 1e-6
+} -result 1
+
+test engine-5.3 {delta VF at 27 C against Q1 and eight units simulated at 1.5 uA each side, within 0.1 mV} -body {
+    set simulated [expr {[figure ptat veb_one] - [figure ptat veb_eight]}]
+    expr {abs($simulated - [dict get $result dvf anchor]) < 1e-4}
+} -result 1
+
+test engine-5.4 {delta VF lies above Vt ln 8 by the emission coefficient, less than 2%} -body {
+    set ratio [expr {[dict get $result dvf anchor] / [dict get $result dvf ideal]}]
+    puts "delta VF over Vt ln 8 at 27 C: [format %.4f $ratio]"
+    expr {$ratio > 1.0 && $ratio < 1.02}
 } -result 1
 
 # core loop

@@ -12,8 +12,9 @@ namespace eval eldref::sizing {
     variable rows 3
     variable dummies_per_row 2
 
-    # anchor of the fit and of the resistor values
+    # anchor of the fit and of the resistor values, and the span of a slope at the centre
     variable anchor 27.0
+    variable slope_step 5.0
 
     # mirror legs: matched area of each leg (mismatch budget), lengths tried, width grid
     variable mirror_area 1440.0
@@ -34,7 +35,35 @@ namespace eval eldref::sizing {
     # currents outside the three matched legs, from the plan's operating point
     variable opamp_current 3e-6
     variable bias_current 1.5e-6
+    variable bias_leg_current 1e-6
     variable legs 3
+
+    # the plan's starting sizes, W and L in um, where no rule of the engine sets them yet
+    variable fixed_devices {
+        MNB {20 4} MNCG {20 4} MPCG {10 10}
+        CC {38 38} CO {49 49}
+        MPDI {0.42 1} MNDI {0.42 0.5} MPDM {0.42 2} MPDC {0.42 2} MNDN {0.42 1} MNDV {0.42 2}
+    }
+    variable start_up {
+        MRA {0.42 20} MTA {0.42 20} MSP {0.42 20}
+        MTB {1 4} MST {1 4} MS1 {4 1} MS2 {4 1}
+        MV1P {0.42 1} MV1N {0.42 1} MN1P {0.42 1} MN2P {0.42 1} MN1N {0.42 1} MN2N {0.42 1}
+        MKM {0.42 2} MKC {0.42 2}
+    }
+    # opamp input pair: length and least area from the mismatch budget, widths tried
+    variable pair_length 2.8
+    variable pair_area 157.0
+    variable pair_widths {56 64 72 80 96 112 128 160}
+    variable tail_current 1e-6
+
+    # always-on branches are stacks of long PMOS in series, so that each carries tens of nanoamps
+    variable stacks {MRA 6 MTA 4 MSP 8}
+    variable opamp_devices {
+        MIN1 {56 2.8} MIN2 {56 2.8} MT {20 4}
+        MF1 {96 8} MF2 {96 8} MFC1 {40 2} MFC2 {40 2}
+        MNC1 {80 4} MNC2 {80 4} MNM1 {80 12} MNM2 {80 12}
+        MNPC {10 4} MPPC {10 12} MPNC {48 8} MNNC {10 12}
+    }
 
     # The cascode bias sink is an NMOS in weak inversion and needs four thermal
     # voltages across it to stay saturated.
@@ -113,9 +142,10 @@ proc eldref::sizing::size {spec tables} {
         dict set result flat_resistor 0
     }
 
-    # R3 and the unit strip
+    # R3 and the unit strip, from the PTAT voltage of the pair as simulated
     set pnp_current [dict get $spec pnp_current]
-    set r3 [expr {$thermal * $log_n / $pnp_current}]
+    set dvf_anchor [delta_vf $tables $n $pnp_current $anchor]
+    set r3 [expr {$dvf_anchor / $pnp_current}]
     set unit_target [expr {$r3 / $r3_units}]
     set length [expr {round([eldref::tables::strip_length $tables $kind $unit_target $anchor] \
         / $length_grid) * $length_grid}]
@@ -129,9 +159,12 @@ proc eldref::sizing::size {spec tables} {
 
     # PTAT current and VF over the window, with R3 of whole units
     set veb {}
+    set dvf {}
+    set ptat {}
     foreach t $temperatures {
-        set r3_t [expr {$r3_units * [eldref::tables::strip $tables $kind $length $t]}]
-        set current [expr {[eldref::equations::thermal_voltage [expr {$t + 273.15}]] * $log_n / $r3_t}]
+        lassign [ptat_point $tables $kind $length $n $t] current delta
+        lappend ptat $current
+        lappend dvf $delta
         lappend veb [eldref::tables::veb $tables tt $current $t]
     }
     set fit [eldref::equations::vbe_fit $temperatures $veb $anchor]
@@ -142,13 +175,22 @@ proc eldref::sizing::size {spec tables} {
     dict set result centre $centre
     dict set result slope $slope
     dict set result vf_curve [list $temperatures $veb]
+    dict set result dvf_curve [list $temperatures $dvf]
+
+    # the PTAT voltage's own slope at the centre, over one step of the tables
+    variable slope_step
+    set below [lindex [ptat_point $tables $kind $length $n [expr {$centre - $slope_step / 2.0}]] 1]
+    set above [lindex [ptat_point $tables $kind $length $n [expr {$centre + $slope_step / 2.0}]] 1]
+    set dvf_slope [expr {($above - $below) / $slope_step}]
+    dict set result dvf [dict create anchor $dvf_anchor slope $dvf_slope \
+        ideal [expr {$thermal * $log_n}]]
 
     # first sizing on exact resistances
     set r3_exact [expr {$r3_units * $unit}]
-    set ratio [eldref::equations::null_ratio $slope $n $centre]
+    set ratio [expr {-$slope / $dvf_slope}]
     set r2 [expr {$ratio * $r3_exact}]
     set vref [dict get $spec vref]
-    set r4 [expr {$vref / ($vf / $r2 + $thermal * $log_n / $r3_exact)}]
+    set r4 [expr {$vref / ($vf / $r2 + $dvf_anchor / $r3_exact)}]
     dict set result exact [dict create r2 $r2 r3 $r3_exact r4 $r4 ratio $ratio]
 
     # whole units; the mirrored sequence of the array has room for one odd count,
@@ -167,9 +209,8 @@ proc eldref::sizing::size {spec tables} {
     dict set result ratio_error [dict create \
         r2_r3 [expr {($r2_round / $r3_exact) / $ratio - 1}] \
         r4_r3 [expr {($r4_round / $r3_exact) / ($r4 / $r3_exact) - 1}]]
-    set vref_round [eldref::equations::banba_vref $r2_round $r3_exact $r4_round $vf $n $kelvin]
-    set residual [expr {$r4_round * ($slope / $r2_round + \
-        [eldref::equations::boltzmann_over_charge] * $log_n / $r3_exact)}]
+    set vref_round [expr {$r4_round * ($vf / $r2_round + $dvf_anchor / $r3_exact)}]
+    set residual [expr {$r4_round * ($slope / $r2_round + $dvf_slope / $r3_exact)}]
     dict set result rounded [dict create vref $vref_round residual $residual]
 
     # offset gain from the branch nodes' resistances
@@ -180,11 +221,9 @@ proc eldref::sizing::size {spec tables} {
 
     # branch current over the window
     set branch {}
-    foreach t $temperatures v $veb {
+    foreach t $temperatures v $veb current $ptat {
         set r_t [expr {[eldref::tables::strip $tables $kind $length $t] / $unit}]
-        set current [expr {[eldref::equations::thermal_voltage [expr {$t + 273.15}]] * $log_n \
-            / ($r3_exact * $r_t) + $v / ($r2_round * $r_t)}]
-        lappend branch $current
+        lappend branch [expr {$current + $v / ($r2_round * $r_t)}]
     }
     dict set result branch [list $temperatures $branch]
     dict set result branch_anchor [expr {$pnp_current + $vf / $r2_round}]
@@ -207,7 +246,60 @@ proc eldref::sizing::size {spec tables} {
         - [eldref::equations::vbe_value $fit -20]) / 140.0}]
 
     dict set result headroom [headroom $spec $tables $temperatures $branch $veb]
+    dict set result devices [devices $result]
     return $result
+}
+
+# devices of eldref_bgr and eldref_opamp, by instance name
+
+proc eldref::sizing::devices {result} {
+    variable width_grid
+    variable bias_leg_current
+    variable start_up
+    variable opamp_devices
+    variable fixed_devices
+    set mirror [dict get $result headroom mirror]
+    set cascode [dict get $result headroom cascode]
+    set ratio [expr {$bias_leg_current / [dict get $result branch_anchor]}]
+    set core {}
+    foreach name {MA MB M4} {
+        dict set core $name [list [dict get $mirror width] [dict get $mirror length]]
+    }
+    foreach name {MCA MCB MC4} {
+        dict set core $name [list [dict get $cascode width] [dict get $cascode length]]
+    }
+
+    # the bias leg copies about 1 uA from the mirror, outside the matched group
+    dict set core ML [list [ceiling [expr {[dict get $mirror width] * $ratio}] $width_grid] \
+        [dict get $mirror length]]
+    dict set core MCL [list [ceiling [expr {[dict get $cascode width] * $ratio}] $width_grid] \
+        [dict get $cascode length]]
+    set core [dict merge $core $fixed_devices $start_up]
+    set opamp $opamp_devices
+    set tail [dict get $result headroom tail]
+    foreach name {MIN1 MIN2} {
+        dict set opamp $name [list [dict get $tail width] [dict get $tail length]]
+    }
+    return [dict create eldref_bgr $core eldref_opamp $opamp]
+}
+
+# PTAT voltage of one Q1 against n units at the same total current
+proc eldref::sizing::delta_vf {tables n current t} {
+    expr {[eldref::tables::veb $tables tt $current $t] - [eldref::tables::veb $tables tt [expr {$current / $n}] $t]}
+}
+
+# The PNP current that R3 of whole units sets at a temperature, with the PTAT voltage
+# it develops there. The voltage moves a few microvolts with the current, so a few
+# passes settle the pair.
+proc eldref::sizing::ptat_point {tables kind length n t} {
+    variable r3_units
+    set r3 [expr {$r3_units * [eldref::tables::strip $tables $kind $length $t]}]
+    set current [expr {[eldref::equations::thermal_voltage [expr {$t + 273.15}]] * log($n) / $r3}]
+    for {set pass 0} {$pass < 4} {incr pass} {
+        set delta [delta_vf $tables $n $current $t]
+        set current [expr {$delta / $r3}]
+    }
+    list $current $delta
 }
 
 # headroom
@@ -309,7 +401,57 @@ proc eldref::sizing::headroom {spec tables temperatures branch veb} {
             and cascode drains"
     }
     dict set result branch_node [dict create voltage $highest temperature $t room $room]
+
+    # opamp tail: the narrowest input pair that leaves the tail sink saturated at the
+    # highest temperature, where VF is lowest
+    variable pair_length
+    variable pair_widths
+    variable pair_area
+    variable tail_current
+    set t [lindex $temperatures end]
+    set vf [lindex $veb end]
+    set sink [expr {$sink_thermal_voltages * [eldref::equations::thermal_voltage [expr {$t + 273.15}]]}]
+    set chosen ""
+    foreach width $pair_widths {
+        if {$width * $pair_length < $pair_area} {
+            continue
+        }
+        set low ""
+        foreach corner $eldref::tables::corners {
+            set tail [pair_tail $tables $corner $width $vf $t]
+            if {$low eq "" || $tail < $low} {
+                set low $tail
+                set where $corner
+            }
+        }
+        set chosen [list $width $low $where]
+        if {$low >= $sink} {
+            break
+        }
+    }
+    lassign $chosen width tail corner
+    if {$tail < $sink} {
+        error "$file: at the $corner corner and [number $t] C the opamp tail sits at [fixed $tail 3] V\
+            with the widest input pair of [number $width]/[number $pair_length],\
+            [expr {round(($sink - $tail) * 1000)}] mV short of the [fixed $sink 3] V that the tail sink needs"
+    }
+    dict set result tail [dict create width $width length $pair_length voltage $tail corner $corner \
+        temperature $t need $sink]
     return $result
+}
+
+# The tail node of the input pair, VF less the pair's VGS at half the tail current. The
+# pair's body bias is the tail node itself, so a few passes settle it.
+proc eldref::sizing::pair_tail {tables corner width vf t} {
+    variable pair_length
+    variable tail_current
+    set tail 0.0
+    for {set pass 0} {$pass < 6} {incr pass} {
+        set body [expr {min(0.4, max(0.0, $tail))}]
+        set tail [expr {$vf - [eldref::tables::vgs $tables $corner n [expr {$tail_current / 2}] \
+            $width $pair_length $body $t]}]
+    }
+    return $tail
 }
 
 # sizing file
@@ -378,6 +520,11 @@ proc eldref::sizing::write {result path command} {
         "  centre_c: [number [dict get $result centre]]" \
         "  slope_mv_per_c: [fixed [expr {[dict get $result slope] * 1e3}] 4]" \
         "" \
+        "ptat:" \
+        "  delta_vf_mv: [fixed [expr {[dict get $result dvf anchor] * 1e3}] 3]" \
+        "  vt_ln_n_mv: [fixed [expr {[dict get $result dvf ideal] * 1e3}] 3]" \
+        "  slope_uv_per_c: [fixed [expr {[dict get $result dvf slope] * 1e6}] 3]" \
+        "" \
         "exact:" \
         "  r2_ohm: [expr {round([dict get $exact r2])}]" \
         "  r3_ohm: [expr {round([dict get $exact r3])}]" \
@@ -404,6 +551,7 @@ proc eldref::sizing::write {result path command} {
         "  cascode_w_um: [number [dict get $cascode width]]" \
         "  cascode_l_um: [number [dict get $cascode length]]" \
         "" \
+        {*}[device_lines [dict get $result devices]] \
         "headroom:" \
         "  mirror_gate_v: [fixed [dict get $mirror gate] 3]" \
         "  mirror_gate_need_v: [fixed [dict get $mirror need] 3]" \
@@ -413,10 +561,31 @@ proc eldref::sizing::write {result path command} {
         "  cascode_gate_at: \[[dict get $cascode corner], [number [dict get $cascode temperature]], [dict get $spec vdd_min]\]" \
         "  branch_node_v: [fixed [dict get $node voltage] 3]" \
         "  branch_node_room_v: [fixed [dict get $node room] 3]" \
+        "  opamp_tail_v: [fixed [dict get $headroom tail voltage] 3]" \
+        "  opamp_tail_need_v: [fixed [dict get $headroom tail need] 3]" \
+        "  opamp_tail_at: \[[dict get $headroom tail corner], [number [dict get $headroom tail temperature]]\]" \
     ]
     set channel [open $path w]
     puts $channel [join $lines \n]
     close $channel
+}
+
+proc eldref::sizing::device_lines {devices} {
+    variable stacks
+    set lines {"stacks:"}
+    dict for {name count} $stacks {
+        lappend lines "  $name: $count"
+    }
+    lappend lines ""
+    foreach {cell section} {eldref_bgr devices eldref_opamp opamp} {
+        lappend lines "$section:"
+        dict for {name size} [dict get $devices $cell] {
+            lassign $size width length
+            lappend lines "  $name: \[[number $width], [number $length]\]"
+        }
+        lappend lines ""
+    }
+    return $lines
 }
 
 # report
@@ -446,6 +615,9 @@ proc eldref::sizing::report {result} {
         [expr {[dict get $result slope] * 1e3}] [dict get $result centre]]
     lappend lines [format "fit: %.4f mV/C over -20 to 120 C, beside the thesis's -1.812 mV/C, compared only" \
         [expr {[dict get $result thesis_slope] * 1e3}]]
+    lappend lines [format "ptat: delta VF %.3f mV at 27 C against Vt ln n of %.3f mV, slope %.2f uV/C at the centre" \
+        [expr {[dict get $result dvf anchor] * 1e3}] [expr {[dict get $result dvf ideal] * 1e3}] \
+        [expr {[dict get $result dvf slope] * 1e6}]]
     lappend lines [format "equations: R2/R3 = %.4f, R2 = %.0f, R3 = %.0f, R4 = %.0f ohm" \
         [dict get $exact ratio] [dict get $exact r2] [dict get $exact r3] [dict get $exact r4]]
     lappend lines [format "units: R2a = R2b = %d, R3 = %d, R4 = %d; R2/R3 off by %+.3f%%, R4/R3 by %+.3f%%" \
@@ -466,5 +638,9 @@ proc eldref::sizing::report {result} {
         [dict get $cascode need]]
     lappend lines [format "headroom: branch node %.3f V against %.3f V of room" \
         [dict get $headroom branch_node voltage] [dict get $headroom branch_node room]]
+    set tail [dict get $headroom tail]
+    lappend lines [format "headroom: input pair %s/%s, opamp tail %.3f V at %s, %s C (needs %.3f V)" \
+        [number [dict get $tail width]] [number [dict get $tail length]] [dict get $tail voltage] \
+        [dict get $tail corner] [number [dict get $tail temperature]] [dict get $tail need]]
     join $lines \n
 }

@@ -1,0 +1,29 @@
+* eldref_bgr supply current, powered down and running
+vdd vdd 0 {vdd}
+vpd pd 0 0
+xdut vdd 0 vref pd eldref_bgr
+cl vref 0 1p
+
+.control
+* power-down
+* Plain operating point with the transient fallback off: the powered-down nodes move by leakage
+* and never settle within a transient op. This point comes first because a ramped op leaves the
+* sources of every later plain op at zero.
+optran 1 1 1 0 1u 0
+alter vpd dc = 1.8
+op
+let idd_pd_ua = -i(vdd) * 1e6
+let vref_pd_mv = v(vref) * 1e3
+echo "idd_pd_ua = $&idd_pd_ua"
+echo "vref_pd_mv = $&vref_pd_mv"
+
+* running
+* A plain operating point can settle in the false high state, so this one comes from a power-up
+* transient with a 10 us supply ramp.
+alter vpd dc = 0
+optran 0 0 0 0.5u 100u 10u
+op
+let idd_ua = -i(vdd) * 1e6
+echo "idd_ua = $&idd_ua"
+.endc
+.end

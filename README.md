@@ -1,6 +1,6 @@
 # Eldref
 
-Eldref sizes, draws and proves a sub-1 V current-mode bandgap reference, eldref_bgr, on SKY130. The reference gives 0.6 V from a supply of 1.4 V to 1.95 V over -40 °C to 125 °C. This release holds the sizing engine, which turns a specification into a sizing from the kit's simulated devices, and the first two cells of the core, the PNP array and the resistor array, laid out in Magic from that sizing and taken through DRC, LVS and extraction.
+Eldref sizes, draws and proves a sub-1 V current-mode bandgap reference, eldref_bgr, on SKY130. The reference gives 0.6 V from a supply of 1.4 V to 1.95 V over -40 °C to 125 °C. This release holds the sizing engine, which turns a specification into a sizing from the kit's simulated devices, the whole core as an xschem schematic with its opamp, start-up and power-down, proved by ngspice benches at every corner of the specification, and the first two cells of the core, the PNP array and the resistor array, laid out in Magic from that sizing and taken through DRC, LVS and extraction.
 
 ## Setting up
 
@@ -18,6 +18,12 @@ bin/eldref size spec/eldref_bgr.yaml
 ```
 
 This writes views/eldref_bgr.sizing.yaml, which the layout generators and schematic scripts read. `make sizing` writes the sizing of every window in spec/, and `make check-sizing` fails when a committed sizing differs from what the engine writes now.
+
+| Command | Does |
+|---|---|
+| `make check-mismatch` | VREF of the schematic in 40 fixed-seed mismatch samples, failing above 25 mV of three sigma |
+| `make loop` | loop gain and phase margin of the schematic at every corner and supply end |
+| `make studies` | the studies outside CI |
 
 ## Tools
 
@@ -44,6 +50,6 @@ Only a last line of `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` 
 
 ## Continuous integration
 
-.ci/run installs the packages it uses, checks the committed sizings with `make check-sizing`, builds every view from a clean build/, runs `make test`, runs `signoff run signoff/eldref_bgr.toml` whole and prints signoff/pending.
+.ci/run installs the packages it uses, checks the committed sizings with `make check-sizing`, builds every view from a clean build/, runs `make test` and `make check-mismatch`, runs `signoff run signoff/eldref_bgr.toml` whole and prints signoff/pending.
 
 On a clean clone with an empty HOME, one run of .ci/run took 33 s with all 8 cores of the development machine and 34 s when held to 2 cores with taskset, both on 2026-12-25 for the commit that added the two arrays. The 60-minute limit of CI leaves room for the benches that follow.
