@@ -1,4 +1,19 @@
 PDK ?= sky130A
+export PDK
+ifdef PDK_ROOT
+export PDK_ROOT
+endif
+
+# xschem stops with status 10 and no message without the kit, so every goal but clean looks for it first
+ifneq ($(MAKECMDGOALS),clean)
+ifeq ($(PDK_ROOT),)
+$(error PDK_ROOT is not set; it must name the folder that holds $(PDK))
+endif
+ifeq ($(wildcard $(PDK_ROOT)/$(PDK)/libs.tech),)
+$(error PDK_ROOT is $(PDK_ROOT), which holds no $(PDK)/libs.tech)
+endif
+endif
+
 MAGICRC = $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 MAGIC = magic -dnull -noconsole -rcfile $(MAGICRC)
 XSCHEM = xschem -q -x -n -s --rcfile xschem/xschemrc
@@ -8,9 +23,9 @@ CELLS = $(ARRAYS) eldref_opamp eldref_bgr
 WINDOWS = $(basename $(notdir $(wildcard spec/*.yaml)))
 ENGINE = bin/eldref $(wildcard tcl/eldref/*.tcl)
 
-.PHONY: all layouts netlists schematics sizing check-sizing test check-layout check-mismatch signoff loop studies clean
+.PHONY: all windows layouts netlists schematics sizing check-sizing test check-layout check-mismatch signoff loop studies clean
 
-all: layouts netlists
+all: layouts netlists windows
 
 # sizing
 
@@ -76,6 +91,35 @@ build/netlist/%.spice: xschem/%.sch xschem/%.sym
 	$(XSCHEM) --tcl "set top_is_subckt 1" -o build/netlist -N $*.spice $<
 	grep -q '^\.subckt $* ' $@
 
+# other windows
+
+# Each window but the default is typed out, drawn and netlisted under build/NAME from its
+# own sizing. xschem takes a child's schematic from beside its symbol, so the project's
+# symbols are copied beside the window's schematics, which come first on the library path.
+OTHER_WINDOWS = $(filter-out eldref_bgr,$(WINDOWS))
+WINDOW_SOURCES = layout/pnp_array.tcl layout/res_array.tcl $(wildcard xschem/*.tcl xschem/*.sym) $(ENGINE) benches/line.sp benches/temp.sp
+
+windows: $(OTHER_WINDOWS:%=build/%/built)
+
+build/%/built: views/%.sizing.yaml spec/%.yaml $(WINDOW_SOURCES)
+	rm -rf build/$* && mkdir -p build/$*/xschem build/$*/netlist $(HOME)/.xschem
+	for script in pnp_array res_array opamp bgr; do \
+		ELDREF_SIZING=$< ELDREF_SCHEMATICS=build/$*/xschem tclsh xschem/$$script.tcl || exit 1; \
+	done
+	cp xschem/*.sym build/$*/xschem/
+	printf 'source xschem/xschemrc\nset XSCHEM_LIBRARY_PATH %s:$$XSCHEM_LIBRARY_PATH\n' $(CURDIR)/build/$*/xschem > build/$*/xschemrc
+	for cell in $(CELLS); do \
+		xschem -q -x -n -s --rcfile build/$*/xschemrc --tcl "set top_is_subckt 1; set undo_type memory" \
+			-o build/$*/netlist -N $$cell.spice build/$*/xschem/$$cell.sch || exit 1; \
+		grep -q "^\.subckt $$cell " build/$*/netlist/$$cell.spice || exit 1; \
+	done
+	for array in pnp_array res_array; do \
+		ELDREF_SIZING=$< ELDREF_BUILD=build/$* $(MAGIC) layout/$$array.tcl </dev/null; \
+	done
+	test -s build/$*/gds/eldref_pnp_array.gds && test -s build/$*/gds/eldref_res_array.gds
+	bin/eldref window spec/$*.yaml
+	touch $@
+
 # checks and tests
 
 check-layout: build/mag/eldref_pnp_array.mag
@@ -84,12 +128,13 @@ check-layout: build/mag/eldref_pnp_array.mag
 
 build/mag/eldref_pnp_array.mag: build/gds/eldref_pnp_array.gds
 
-test: all
+test: all check-sizing
 	tclsh tests/all.tcl
 
 # stands in for the mismatch row, whose statistic signoff judges as mean plus and minus 3 sigma
-check-mismatch: build/netlist/eldref_bgr.spice
+check-mismatch: build/netlist/eldref_bgr.spice $(OTHER_WINDOWS:%=build/%/built)
 	bin/eldref mismatch $<
+	for window in $(OTHER_WINDOWS); do bin/eldref mismatch build/$$window/netlist/eldref_bgr.spice || exit 1; done
 
 signoff: all
 	signoff run signoff/eldref_bgr.toml

@@ -48,7 +48,7 @@ A specification is a YAML file in spec/.
 
 The reader refuses a missing, unknown, doubled or mistyped key with an error that names the file, the line and the key. It also refuses a kit other than sky130A, a supply above 1.95 V, where the 1.8 V devices are no longer modelled, n = 1, which gives no PTAT voltage, and any n other than 8, which the 5 × 5 PNP array cannot place.
 
-spec/window_1v62_1v95.yaml is a second window of 1.62 V to 1.95 V with the same rows.
+spec/eldref_bgr_1v62_1v95.yaml is a second window of 1.62 V to 1.95 V with the same rows. Each window is built and signed off as the section Supply windows describes.
 
 Device tables
 ~~~~~~~~~~~~~
@@ -84,12 +84,48 @@ The engine works in this order, and ``bin/eldref size`` prints one line for each
 1. ΔVF is the difference of the VEB table at the PNP current and at an eighth of it, which is the voltage that one Q1 and the eight Q8 units develop at equal currents. At 27 °C it is 54.43 mV against Vt ln n of 53.79 mV, because the kit's PNP has an emission coefficient of about 1.012. R3 = ΔVF / I at 27 °C sets the PTAT current of each branch, and is made of 8 unit strips. The unit strip length comes from the R(L) line at 27 °C, rounded to 0.01 µm.
 2. The PTAT current over the range solves I = ΔVF(T, I) / R3(T), with R3(T) from the strip table, and VF(T) is the tt VEB table at that current.
 3. VEB(T) = VG0 - (VG0 - VEB0) T/T0 - (η - α) Vt ln(T/T0) is fitted by least squares with T0 at 27 °C, and the largest residual is printed.
-4. R2/R3 nulls dVREF/dT at the centre of the range, R2/R3 = -(dVF/dT) / (dΔVF/dT), with the fitted slope of VF and the slope of ΔVF over one 5 °C step, because all four resistors share one type and their coefficient cancels in the ratios. R4 then gives the target VREF from VREF = R4 (VF/R2 + ΔVF/R3), which is the Banba equation (A Sub 1 V Bandgap Reference Circuit, section 2.2, equation (2.1)) with the simulated ΔVF in place of Vt ln n. With Vt ln n the first sizing of this core peaked near 80 °C in simulation and gave 44 ppm/°C at tt, against 22 ppm/°C with the simulated ΔVF.
-5. R2a and R2b take the nearest even count of units, because the mirrored sequence of the resistor array places one odd count at its centre, and R4 takes the nearest count. The errors of both ratios, VREF with the rounded counts and the slope that the rounding leaves are printed.
+4. R2/R3 nulls dVREF/dT at the centre of the range, R2/R3 = -(dVF/dT) / (dΔVF/dT), with the fitted slope of VF and the slope of ΔVF over one 5 °C step, because all four resistors share one type and their coefficient cancels in the ratios. R4 then gives the target VREF from VREF = R4 (VF/R2 + ΔVF/R3), which is the Banba equation (A Sub 1 V Bandgap Reference Circuit, section 2.2, equation (2.1)) with the simulated ΔVF in place of Vt ln n. With Vt ln n in its place the null would sit about 1.3% off, and VREF of the simulated core would peak well above the centre of the range.
+5. R2a, R2b and R4 take the nearest whole counts of units as a first sizing. The errors of both ratios, VREF with the rounded counts and the slope that the rounding leaves are printed.
 6. The offset gain is R4/(ZB - ZA), with each branch node's resistance made of R2 in parallel with the PNP's 1/gm, and R3 added on branch B (design review finding R11).
 7. The supply current is estimated as three branch legs at their largest current over the range, plus 3 µA for the opamp and 1.5 µA for the bias leg, cascode bias and start-up, and refused above the budget.
 8. Headroom is checked at the low end of the window, at the worst corner and temperature, as described below, and it sets the mirror legs and the opamp's input pair.
 9. The devices of eldref_bgr and eldref_opamp are written by instance name, with the bias leg scaled from the mirror legs to carry 1 µA.
+10. The Newton null below corrects R2/R3 on the simulated core and sets the final counts of R2a, R2b and R4.
+
+Newton null
+~~~~~~~~~~~
+
+The null works on the whole eldref_bgr schematic of the window. The engine writes the first sizing to build/eldref/null/NAME/, types out the opamp and core schematics from it with the scripts of xschem/ into a folder of its own, and netlists them with xschem. In that netlist it replaces the resistor array by chains of kit strips of exact resistances, whole unit strips with one longer strip at the end, so that every resistor keeps the simulated R(T) of res_high_po that sets the PTAT current.
+
+Each pass simulates VREF at tt over the specification's temperature range in 5 °C steps, at 1.8 V clamped into the window, each point from a power-up transient. It fits a straight line and takes its slope as the function to null, because the box value is not smooth in R2/R3. The first Newton step takes its derivative from the equations, -R4 (dVF/dT) / ((R2/R3)² R3), and later steps the secant of the last two passes. The loop stops below 1 µV/°C and is an error naming the last slope after 8 passes. R2a and R2b are then rounded down and up, both netlists are simulated, and the count with the smaller box value is kept. R4, which scales VREF alone, takes the count nearest the target VREF from the simulated VREF. ``bin/eldref size`` prints one line for each pass, and the sizing file records the passes, the residual slope, the box value at tt and the VREF error in its null section. ``bin/eldref size -first`` stops before the null.
+
+The pass table of both windows below is what ``make sizing`` printed for the committed sizings.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Window
+     - Pass
+     - R2/R3
+     - Slope (µV/°C)
+   * - eldref_bgr
+     - 1
+     - 10.02414
+     - +2.620
+   * - eldref_bgr
+     - 2
+     - 9.99456
+     - -0.144
+   * - eldref_bgr_1v62_1v95
+     - 1
+     - 10.02414
+     - +2.771
+   * - eldref_bgr_1v62_1v95
+     - 2
+     - 9.99286
+     - -0.140
+
+Both windows then keep 80 units of R2, 22.32 ppm/°C and 22.40 ppm/°C of box value at tt, and 39 units of R4, with VREF 2.0 mV above 0.6 V at tt and 27 °C. tests/null.test compares the default window's box value with the temp bench run on the committed schematic at tt and 1.8 V, and the two lie within 1 ppm/°C (22.32 against 21.89).
 
 The thesis's output equation (A Sub 1 V Bandgap Reference Circuit, section 3.4, equation (3.22)) is implemented beside the Banba equation for the rival design. The thesis's own figures are recomputed in the unit tests and only compared with, never used as limits.
 
@@ -117,14 +153,14 @@ A window that misses a rule is refused with a message that names the corner, the
 Results
 ~~~~~~~
 
-The figures below are those of views/eldref_bgr.sizing.yaml and views/window_1v62_1v95.sizing.yaml, as ``make sizing`` wrote them.
+The figures below are those of views/eldref_bgr.sizing.yaml and views/eldref_bgr_1v62_1v95.sizing.yaml, as ``make sizing`` wrote them.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
      - eldref_bgr
-     - window_1v62_1v95
+     - eldref_bgr_1v62_1v95
    * - unit strip
      - 0.69 µm × 8.51 µm, 4534 Ω
      - the same
@@ -164,7 +200,7 @@ The figures below are those of views/eldref_bgr.sizing.yaml and views/window_1v6
 
 The fitted slope of VEB over -20 °C to 120 °C at the PTAT current is -1.836 mV/°C, beside the -1.812 mV/°C of the thesis's vertical PNP (A Sub 1 V Bandgap Reference Circuit, section 3.2.2). The two are compared only.
 
-The windows differ in the mirror legs alone so far, because the resistor values follow from the PNP current and the temperature range, which the two windows share, and the opamp tail does not depend on the supply.
+The windows differ in the mirror legs and in the devices that follow them, the bias leg, the fold sources and the NCB source, because the resistor values follow from the PNP current and the temperature range, which the two windows share, and the opamp tail does not depend on the supply. The fold sources and the NCB source take their gate from MG, so they keep the mirror legs' W/L in the ratio of their currents, at 768 µm² and 384 µm². Fold sources of a fixed size would follow the second window's longer legs of 144/10 with a larger VSG and carry several times their current.
 
 Sizing file
 ~~~~~~~~~~~
@@ -229,14 +265,14 @@ Cc of 2.9 pF from MG to VDD sets the dominant pole and holds the mirror gates on
 Start-up
 ~~~~~~~~
 
-The start-up compares VA with the emitter voltage EREF of the rim unit QREF of the PNP array. QREF is biased by an always-on stack MRA of six long PMOS in series, with their gates on PD, which carries tens of nanoamps. The comparator is the NMOS pair MS1 (gate VA) and MS2 (gate EREF) on a tail MST, which mirrors the always-on stack MTA of four devices through MTB. The stack MSP of eight devices pulls the sense node S up with about half the tail current. While VA lies below EREF, S stays high, and after the inverter MV1P and MV1N and the NOR gate of S1 and PD the signal KICK turns on MKM and MKC, which pull MG and CG towards VSS. Once VA rises above EREF, MS1 takes the tail current, S falls to the pair's common source and KICK falls to VSS, so MKM and MKC are off with their gates at VSS. Long devices of 0.42/2 keep their leakage into MG and CG far below the fold current. A 1/0.15 PD pull-up on MG leaked about 24 nA into MG at fs and 125 °C and cut the opamp's gain in the loop to 28 dB in a probe, which is why every switch on MG, CG and VREF is long.
+The start-up compares VA with the emitter voltage EREF of the rim unit QREF of the PNP array. QREF is biased by an always-on stack MRA of six long PMOS in series, with their gates on PD, which carries tens of nanoamps. The comparator is the NMOS pair MS1 (gate VA) and MS2 (gate EREF) on a tail MST, which mirrors the always-on stack MTA of four devices through MTB. The stack MSP of eight devices pulls the sense node S up with about half the tail current. While VA lies below EREF, S stays high, and after the inverter MV1P and MV1N and the NOR gate of S1 and PD the signal KICK turns on MKM and MKC, which pull MG and CG towards VSS. Once VA rises above EREF, MS1 takes the tail current, S falls to the pair's common source and KICK falls to VSS, so MKM and MKC are off with their gates at VSS. Long devices of 0.42/2 keep their leakage into MG and CG far below the fold current. A short PD pull-up on MG leaks enough into MG at fs and 125 °C to unbalance the fold and cut the opamp's gain in the loop by tens of decibels, which is why every switch on MG, CG and VREF is long.
 
 The start-up rows and the release margin of finding P7 are measured by the start-up benches of the next stage. Every bench of this stage reaches the running state from a supply ramp.
 
 Power-down
 ~~~~~~~~~~
 
-PD high turns MPDM and MPDC on, which pull MG and CG to VDD and so switch off every mirror leg and the fold sources. MNDN pulls NB to VSS and turns off the tail and the bias sinks, and MNDV ties VREF to VSS. The always-on stacks take their gates from PD and switch off, and the NOR gate holds KICK low. PD low releases all of them together. The inverter MPDI and MNDI that makes PDB has a long PMOS, because PD at 1.8 V leaves its gate only 0.15 V below a supply of 1.95 V, and a 1/0.15 device drew 1.03 µA there at ff and 125 °C.
+PD high turns MPDM and MPDC on, which pull MG and CG to VDD and so switch off every mirror leg and the fold sources. MNDN pulls NB to VSS and turns off the tail and the bias sinks, and MNDV ties VREF to VSS. The always-on stacks take their gates from PD and switch off, and the NOR gate holds KICK low. PD low releases all of them together. The inverter MPDI and MNDI that makes PDB has a long PMOS, because PD at 1.8 V leaves its gate only 0.15 V below a supply of 1.95 V, where a device of 0.15 µm conducts about a microamp at ff and 125 °C.
 
 Devices
 ~~~~~~~
@@ -315,23 +351,23 @@ The figures below come from ``signoff run signoff/eldref_bgr.toml`` on the commi
    * - tc
      - ≤ 60 ppm/°C
      - 21.5
-     - 25.1
+     - 24.9
      - sf_rlow, 1.4 V
    * - line
      - ≤ 3 mV
-     - 0.16
-     - 0.59
+     - 0.15
+     - 0.57
      - ss, -40 °C
    * - psrr
      - ≥ 40 dB
-     - 52.9
-     - 66.9
+     - 53.0
+     - 67.2
      - ss, -40 °C, 1.95 V
    * - idd
      - ≤ 25 µA
-     - 12.0
-     - 20.1
-     - sf_rlow, -40 °C, 1.95 V
+     - 10.4
+     - 19.1
+     - sf_rlow, -40 °C, 1.4 V
    * - vref
      - 0.57 V to 0.63 V
      - 0.598
@@ -348,7 +384,9 @@ The figures below come from ``signoff run signoff/eldref_bgr.toml`` on the commi
      - 0.018
      - ss, 125 °C, 1.95 V
 
-The mismatch row is judged by signoff as the mean plus and minus three sigma of VREF against its limit of 0.025 V, which a 0.6 V reference can never meet, so it stands open with a reason that starts with 'tool:'. ``make check-mismatch`` stands in. It runs the same 40 fixed seeds of the kit's mismatch models at tt, 27 °C and 1.8 V, each VREF after a supply ramp, and gave VREF from 0.5939 V to 0.6131 V with three sigma of 14.5 mV, against signoff's own spread of the same samples of 14.5 mV.
+The second window, judged by ``signoff run signoff/eldref_bgr_1v62_1v95.toml`` at its own corners and supplies, gave 21.4 to 24.3 ppm/°C, 0.07 mV to 0.42 mV of line change over 1.62 V to 1.95 V, 52.7 dB to 66.4 dB of PSRR, 12.5 µA to 19.6 µA of supply current, VREF of 0.598 V to 0.603 V, and the same power-down figures, all on the schematic.
+
+The mismatch row is judged by signoff as the mean plus and minus three sigma of VREF against its limit of 0.025 V, which a 0.6 V reference can never meet, so it stands open with a reason that starts with 'tool:'. ``make check-mismatch`` stands in. It runs the same 40 fixed seeds of the kit's mismatch models at tt, 27 °C and 1.8 V, each VREF after a supply ramp, and gave VREF from 0.5939 V to 0.6131 V with three sigma of 14.46 mV, against signoff's own spread of the same samples of 14.47 mV. The second window's schematic gave 13.49 mV.
 
 Loop
 ~~~~
@@ -367,91 +405,120 @@ The table below is the output of ``make loop`` on the committed schematic, each 
      - phase_margin_deg
    * - tt
      - 1.4 V
-     - 68.8
-     - 65.8
-     - 68.7
+     - 70.9
+     - 66.6
+     - 68.3
    * - tt
      - 1.95 V
-     - 71.7
-     - 61.1
-     - 68.7
+     - 71.4
+     - 61.2
+     - 68.6
    * - ss
      - 1.4 V
-     - 73.0
-     - 57.4
-     - 65.5
+     - 73.2
+     - 57.8
+     - 65.1
    * - ss
      - 1.95 V
-     - 70.6
-     - 65.5
-     - 65.5
-   * - ff
-     - 1.4 V
-     - 69.3
-     - 74.6
-     - 71.1
-   * - ff
-     - 1.95 V
-     - 71.6
-     - 58.9
-     - 71.2
-   * - sf
-     - 1.4 V
-     - 71.3
-     - 56.8
-     - 65.5
-   * - sf
-     - 1.95 V
-     - 69.4
+     - 69.5
      - 65.3
-     - 65.3
-   * - fs
-     - 1.4 V
-     - 71.7
-     - 71.9
-     - 71.3
-   * - fs
-     - 1.95 V
-     - 69.6
-     - 58.4
-     - 71.3
-   * - ss_rlow
-     - 1.4 V
-     - 71.1
-     - 83.2
-     - 71.4
-   * - ss_rlow
-     - 1.95 V
-     - 70.2
-     - 58.3
-     - 71.4
-   * - sf_rlow
-     - 1.4 V
-     - 71.3
-     - 56.4
-     - 65.5
-   * - sf_rlow
-     - 1.95 V
-     - 68.7
      - 66.0
-     - 65.4
-   * - ff_rhigh
+   * - ff
+     - 1.4 V
+     - 71.9
+     - 71.8
+     - 70.7
+   * - ff
+     - 1.95 V
+     - 70.4
+     - 58.7
+     - 70.8
+   * - sf
      - 1.4 V
      - 72.7
-     - 58.9
-     - 65.7
+     - 57.1
+     - 65.2
+   * - sf
+     - 1.95 V
+     - 68.3
+     - 65.4
+     - 65.1
+   * - fs
+     - 1.4 V
+     - 71.0
+     - 72.8
+     - 70.9
+   * - fs
+     - 1.95 V
+     - 69.9
+     - 58.7
+     - 71.0
+   * - ss_rlow
+     - 1.4 V
+     - 70.7
+     - 90.2
+     - 71.0
+   * - ss_rlow
+     - 1.95 V
+     - 70.8
+     - 58.4
+     - 71.0
+   * - sf_rlow
+     - 1.4 V
+     - 71.4
+     - 56.8
+     - 65.1
+   * - sf_rlow
+     - 1.95 V
+     - 70.2
+     - 66.2
+     - 65.2
+   * - ff_rhigh
+     - 1.4 V
+     - 72.9
+     - 59.4
+     - 64.9
    * - ff_rhigh
      - 1.95 V
-     - 67.7
-     - 63.4
-     - 65.4
+     - 70.5
+     - 63.6
+     - 65.1
 
 The return ratio at MG comes out negative at DC, near -1800 at tt, because the fold sources take their gate from the opamp's own output and so give the opamp alone a negative output conductance with MG cut. The closed loop is stable by the Nyquist criterion, and the bench counts the phase margin from -180°. A second simulation bears this out. In ``make studies``, studies/loop_step.tcl steps 20 nA into MG of the running schematic, and MG settles with 0.31% overshoot at tt, 27 °C and 1.8 V, 3.51% at sf, -40 °C and 1.4 V and none at fs, 125 °C and 1.4 V, as the 65° to 71° of margin lead one to expect.
 
 Comparisons
 ~~~~~~~~~~~
 
-tests/core.test compares two figures that signoff does not simulate again with the engine's sizing. VREF of the schematic at tt, 27 °C and 1.8 V is 0.60201 V against 0.60183 V from the Banba equation with the fitted VF, the simulated ΔVF and the sized resistors. A step of ±1 mV in series with the opamp's INN input moves VREF by 5.87 mV per mV against the engine's offset gain R4/(ZB - ZA) of 5.86 (design review finding R11).
+tests/core.test compares two figures that signoff does not simulate again with the engine's sizing. VREF of the schematic at tt, 27 °C and 1.8 V is 0.60200 V against 0.60183 V from the Banba equation with the fitted VF, the simulated ΔVF and the sized resistors. A step of ±1 mV in series with the opamp's INN input moves VREF by 5.87 mV per mV against the engine's offset gain R4/(ZB - ZA) of 5.86 (design review finding R11).
+
+Supply windows
+--------------
+
+Every window in spec/ is sized, typed out, drawn and netlisted by ``make``. The default window uses the committed schematics in xschem/ and builds into build/gds and build/netlist. Any other window NAME builds under build/NAME/ from views/NAME.sizing.yaml. The schematic scripts write its schematics into build/NAME/xschem beside copies of the project's symbols, because xschem takes a child's schematic from beside its symbol, and xschem netlists them with that folder first on the library path. The layout generators take the window's sizing and build folder from ELDREF_SIZING and ELDREF_BUILD.
+
+``bin/eldref window SPEC`` writes the window's line and temp benches into build/NAME/benches, with the supply and temperature ends of its specification in place of the default window's, and its sign-off configuration into build/NAME/NAME.toml. For a window whose limits are locked in signoff/, the configuration includes them, and signoff/NAME.toml is a committed copy of it that signoff's rebuilt check holds equal. For any other window ``bin/eldref limits SPEC`` writes the limits file from the default rows with the window's ends, with the tt corner and the middle supply of row tc at 1.8 V clamped into the window (design review finding V6), and never into signoff/.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Window
+     - Specification
+     - Configuration
+     - Limits
+   * - eldref_bgr, 1.4 V to 1.95 V
+     - spec/eldref_bgr.yaml
+     - signoff/eldref_bgr.toml
+     - locked
+   * - eldref_bgr_1v62_1v95, 1.62 V to 1.95 V
+     - spec/eldref_bgr_1v62_1v95.yaml
+     - signoff/eldref_bgr_1v62_1v95.toml, written by ``bin/eldref window``
+     - locked
+   * - any other window
+     - the user's file
+     - build/NAME/NAME.toml
+     - build/NAME/NAME.limits.toml
+
+CI runs ``signoff run`` on both configurations and fails when either fails. The named faults are planted in the default window only (design review finding V3).
 
 PNP array
 ---------
@@ -465,6 +532,8 @@ eldref_pnp_array is a 5 × 5 array of the kit's PNP unit, placed through Magic's
    QD_6   Q8_3   Q1     Q8_4   QD_7
    QD_4   Q8_0   Q8_1   Q8_2   QD_5
    QD_0   QD_1   QREF   QD_2   QD_3
+
+The sizing's pnp.q8_units sets how many sites of the ring around Q1 carry E8, and the other sites of the ring become shorted dummies whose emitters reach VSS through metal1 straps to the rim. The default sizing has all eight, and the fault n_reduced_to_1 plants a sizing of one in a copy of the project, which schematic and layout then share.
 
 Every unit is diode connected, with its base bridged to its collector tap in local interconnect. The eight Q8 emitters are joined by metal1 straps in a loop around Q1, and the dummies have emitter, base and collector on VSS.
 
@@ -494,9 +563,11 @@ Resistor array
 
 eldref_res_array holds R2a, R2b, R3 and R4 as series chains of one unit strip of res_high_po, 0.69 µm wide and 8.51 µm long, each drawn through Magic's device generator. All four resistors share one type, so their temperature coefficient cancels in the ratios that set VREF.
 
-The strips form a mirror-symmetric sequence. Each half is built by taking, at every step, the resistor that lags its share the most, and a resistor of odd count takes the centre strip. With the counts of the default sizing R4 alone is odd. The sequence is folded into three rows of 69 units each in serpentine order, so that positions i and N - 1 - i face each other through the centre, and each resistor's centroid falls on the centre of the array. Each row ends in one shorted dummy strip at each end, tied to VSS.
+The strips form a mirror-symmetric sequence. Each half is built by taking, at every step, the resistor that lags its share the most. Every resistor of odd count leaves one unit for a block at the centre of the sequence: the last of them in the order R2a, R2b, R3, R4 takes the centre strip, and the others pair off in that order on mirrored strips beside it, R2a against R2b first, so that each pair keeps its common centroid. A pair that would stand one and a half pitches out, the second pair when all four counts are odd, takes three strips each instead (pattern 4 3 3 a b 4 4 3), which leaves each centroid half a pitch off the centre. With the counts of the default sizing R4 alone is odd. The sequence is folded into three rows of 69 units each in serpentine order, so that positions i and N - 1 - i face each other through the centre, and each resistor's centroid falls on the centre of the array, or beside it when more than one count is odd. Each row ends in one shorted dummy strip at each end, tied to VSS.
 
-Strips stand at a pitch of 1.17 µm, the strip width plus the poly resistor spacing of 0.48 µm. Above and below each row every resistor has its own metal2 track, with vias straight onto the strip contacts. Metal3 columns at the sides turn the chains from row to row and carry the ports. A p-tap ring with local interconnect and metal1 around the array ties the substrate and the dummies to VSS. The cell measures 93.24 µm × 42.43 µm, and each resistor's centroid lies at (0.000, 0.000) µm from the centre, as layout/res_array.tcl prints them during ``make``.
+layout/res_array.tcl prints each resistor's centroid, its offset from the centre of the strip field and its bound, the strip pitch over its count, and stops without writing the layout when an offset exceeds its bound. For R2a = R2b = 79, R3 = 8 and R4 = 39 the R2a and R2b units beside the R4 centre strip put their centroids 0.0148 µm either side of the centre, right on their bound of 1.17 µm / 79. With all four counts odd, 79, 79, 9 and 39, the offsets are half their bounds. A count of one cannot spread, so such a unit in the second pair stands past its bound and the generator refuses the counts. ELDREF_SIZING names another sizing file and ELDREF_BUILD another folder for mag/ and gds/, which tests/res_array.test uses to run the generator on its own counts.
+
+Strips stand at a pitch of 1.17 µm, the strip width plus the poly resistor spacing of 0.48 µm. Above and below each row every resistor has its own metal2 track, with vias straight onto the strip contacts. Metal3 columns at the sides turn the chains from row to row and carry the ports. A p-tap ring with local interconnect and metal1 around the array ties the substrate and the dummies to VSS. The cell measures 93.24 µm × 42.43 µm, and with the default sizing each resistor's centroid lies at (0.000, 0.000) µm from the centre, as layout/res_array.tcl prints them during ``make``.
 
 .. list-table::
    :header-rows: 1

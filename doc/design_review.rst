@@ -21,12 +21,12 @@ First review
      - At tt and 27 °C the mirror gates move 0.55 V over the supply window. An opamp with a plain NMOS mirror load gives 45 to 50 dB, so VREF moves 8.7 mV and PSRR at 1 kHz is 30 to 36 dB.
      - serious
      - Folded cascode with a low-voltage cascoded NMOS mirror, at least 66 dB at every corner, output reaching 0.16 V at sf, -40 °C and 1.4 V.
-     - Rows line and psrr at every corner and every point of their ``at`` lists in ``signoff run``, met on the schematic with 0.59 mV and 52.9 dB at worst. The loop bench prints the opamp's gain in the loop, 67.7 dB to 73.0 dB over every corner and supply end in ``make loop``. At sf, -40 °C and 1.4 V the psrr row gives 55.6 dB, 15.6 dB above the limit. The crossing study outside CI is the next stage's.
+     - Rows line and psrr at every corner and every point of their ``at`` lists in ``signoff run``, met on the schematic with 0.57 mV and 53.0 dB at worst. The loop bench prints the opamp's gain in the loop, 68.3 dB to 73.2 dB over every corner and supply end in ``make loop``. At sf, -40 °C and 1.4 V the psrr row gives 55.0 dB, 15.0 dB above the limit, and 55.0 dB at the crossing sf_rlow. The crossing study outside CI is the next stage's.
    * - R2
      - With R3 of 4 units one unit of R2 moves the slope by 22 µV/K, so a null on rounded counts never reaches 1 µV/K and the loop errs after 8 passes.
      - serious
      - Null on exact resistances, round once both ways, keep the smaller box value, and give R3 at least 8 units.
-     - Stage 4. An engine test whose rounded counts bracket the null. R3 holds 8 units in the engine's sizing, checked by test sizing-1.2.
+     - The null works on exact resistances of kit strips and rounds once. Tests null-1.1 to 1.7 cover convergence, the error after exactly 8 passes, the stop just below and just above 1 µV/°C and a failed simulation, and null-2.1 and 2.2 rounded counts that bracket the null with the lower and with the upper one better. Both committed sizings converged in 2 passes in ``make sizing``, and CI's ``make check-sizing`` regenerates them. R3 holds 8 units, checked by test sizing-1.2.
    * - R3
      - ngspice applies no temperature coefficient to xhigh_po, so a cell sized from its model card is flat in simulation and about 60 ppm/°C on silicon.
      - serious
@@ -56,7 +56,7 @@ First review
      - With n = 1 and a dead start-up VREF sits near 0 V, and a box value over the measured mean is not finite.
      - minor
      - tc_ppm divides by the nominal 0.6 V, and the start-up holds VA at a CTAT level.
-     - benches/temp.sp divides the box spread by the nominal 0.6 V, so tc_ppm stays finite for a dead block. The fault entry for n = 1 with fails = "spec:tc" is stage 4's.
+     - benches/temp.sp divides the box spread by the nominal 0.6 V, so tc_ppm stays finite for a dead block. The fault n_reduced_to_1 sets the sizing's n to 1 for schematic and layout alike and is caught by spec:tc with 1380 to 3585 ppm/°C on the schematic.
    * - R9
      - idd_pd_ua near 1e-5 and vref_pd_mv near 1e-6 trip signoff's unit prefix rule.
      - minor
@@ -116,4 +116,32 @@ Each case below was found by reading the plan. A case that holds for the plan st
      - A block sized for 1.62 to 1.95 V is judged at 1.4 V by the only sign-off configuration, or is delivered without sign-off.
      - yes, by reading the plan
      - Each further window gets a sign-off configuration with the same limits, whose corners and bench supplies come from its specification, and its block goes through layout and signoff. The locked files stay unchanged.
-     - Stages 4 and 5. Pending row window_1v62_1v95:signoff.
+     - signoff/eldref_bgr_1v62_1v95.toml, written by ``bin/eldref window``, includes the locked limits, and its line and temp benches take their ends from the window's specification. CI runs ``signoff run`` on it beside the default window. Test window-* holds the tool's limits for 1.62 V to 1.95 V equal to the locked file, row by row and corner by corner.
+
+Later reviews
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - L1
+     - The rounding gives R2a = R2b = 79 with R4 = 39, and the resistor array refused three odd counts.
+     - serious
+     - One odd count keeps the centre strip, and the odd units of the others take mirrored positions beside it, R2a against R2b first.
+     - Tests res_array-* with 79, 79, 8, 39 and with every count odd, each resistor's centroid offset printed against one pitch over its count.
+   * - V3
+     - Two windows at 30 minutes each and the faults overrun CI.
+     - serious
+     - The named faults are planted in the default window only, every state of a corner runs in one deck, and each window's run is timed.
+     - .ci/run prints each check's time from report.json for both windows, and the README gives the time of a whole run on 2 cores.
+   * - V6
+     - Tool-written limits keep 1.8 V, so a window of 1.85 V to 1.95 V would be judged below its low end.
+     - minor
+     - The tt corner and the middle supply of row tc are 1.8 V clamped into the window.
+     - Test window-* for windows of 1.70 V and 1.85 V to 1.95 V.

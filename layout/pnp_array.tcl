@@ -54,14 +54,18 @@ proc port_label {name index layer x1 y1 x2 y2} {
 # sizing
 
 set sizing [setting ELDREF_SIZING views/eldref_bgr.sizing.yaml]
+set output [setting ELDREF_BUILD build]
 if {[catch {yaml::yaml2dict -file $sizing} spec]} {
     stop "$sizing is not readable as YAML"
 }
-foreach key {q1_units q8_units reference_units dummy_units pitch_um} {
-    if {[catch {dict get $spec pnp $key} value] || ![string is double -strict $value]} {
-        stop "$sizing: pnp.$key is missing or not a number"
+foreach key {n q1_units q8_units reference_units dummy_units} {
+    if {[catch {dict get $spec pnp $key} value] || ![string is integer -strict $value]} {
+        stop "$sizing: pnp.$key is missing or not an integer"
     }
     set $key $value
+}
+if {[catch {dict get $spec pnp pitch_um} pitch_um] || ![string is double -strict $pitch_um]} {
+    stop "$sizing: pnp.pitch_um is missing or not a number"
 }
 if {[dict get $spec pnp device] ne $device} {
     stop "$sizing names [dict get $spec pnp device], this generator places $device"
@@ -71,18 +75,21 @@ if {[dict get $spec pnp device] ne $device} {
 
 set side 5
 set middle [expr {$side / 2}]
-set rim [expr {4 * ($side - 1)}]
 set total [expr {$q1_units + $q8_units + $reference_units + $dummy_units}]
 if {$total != $side * $side} {
     stop "pnp counts add up to $total units, the array holds [expr {$side * $side}]"
 }
-if {$q1_units != 1 || $q8_units != 8 || $reference_units != 1 || $dummy_units != $rim - 1} {
+if {$q1_units != 1 || $q8_units < 1 || $q8_units > 8 || $reference_units != 1} {
     stop "pnp counts $q1_units, $q8_units, $reference_units and $dummy_units do not fit one Q1\
-        in the middle, eight Q8 around it, and one QREF with [expr {$rim - 1}] dummies on the rim"
+        in the middle, one to eight Q8 in the ring of eight around it, and one QREF on the rim"
+}
+if {$n != $q8_units} {
+    stop "pnp.n is $n and pnp.q8_units is $q8_units, the ratio is set by the Q8 units alone"
 }
 set reference_site [list $middle 0]
 
 set units {}
+set inner_dummies {}
 set q8_index 0
 set dummy_index 0
 for {set row 0} {$row < $side} {incr row} {
@@ -90,7 +97,7 @@ for {set row 0} {$row < $side} {incr row} {
         set distance [expr {max(abs($column - $middle), abs($row - $middle))}]
         if {$distance == 0} {
             set name Q1
-        } elseif {$distance == 1} {
+        } elseif {$distance == 1 && $q8_index < $q8_units} {
             set name Q8_$q8_index
             incr q8_index
         } elseif {[list $column $row] eq $reference_site} {
@@ -98,6 +105,9 @@ for {set row 0} {$row < $side} {incr row} {
         } else {
             set name QD_$dummy_index
             incr dummy_index
+            if {$distance == 1} {
+                dict set inner_dummies $name 1
+            }
         }
         lappend units $name $column $row
         dict set site_of $name [list $column $row]
@@ -223,7 +233,7 @@ foreach {name column row} $units {
     foreach direction $directions {
         paint_rect locali {*}[to_ring $name $direction $bridge_end $bridge_width]
     }
-    if {[string match QD_* $name]} {
+    if {[string match QD_* $name] && [llength $directions] > 0} {
         paint_rect metal1 {*}[to_ring $name [lindex $directions 0] \
             [expr {$edge(pad) + $stub_width}] $stub_width]
     }
@@ -235,20 +245,55 @@ set strap_low [expr {$unit_middle - $strap_width / 2}]
 set strap_high [expr {$unit_middle + $strap_width / 2}]
 set strap_start [expr {$unit_size - $edge(pad) - $strap_width}]
 set strap_end [expr {$pitch + $edge(pad) + $strap_width}]
+
+# a metal1 strap from the emitter pad of a unit to that of its right or upper neighbour
+proc strap {name direction} {
+    global strap_low strap_high strap_start strap_end
+    lassign [origin $name] x y
+    if {$direction eq "right"} {
+        paint_rect metal1 [expr {$x + $strap_start}] [expr {$y + $strap_low}] \
+            [expr {$x + $strap_end}] [expr {$y + $strap_high}]
+    } else {
+        paint_rect metal1 [expr {$x + $strap_low}] [expr {$y + $strap_start}] \
+            [expr {$x + $strap_high}] [expr {$y + $strap_end}]
+    }
+}
+
+proc neighbours {column row} {
+    global name_at
+    set found {}
+    foreach {direction site} [list right [expr {$column + 1}],$row above $column,[expr {$row + 1}]] {
+        if {[dict exists $name_at $site]} {
+            lappend found $direction [dict get $name_at $site]
+        }
+    }
+    return $found
+}
+
 foreach {name column row} $units {
     if {![string match Q8_* $name]} {
         continue
     }
-    lassign [origin $name] x y
-    set right [expr {$column + 1}],$row
-    if {[dict exists $name_at $right] && [string match Q8_* [dict get $name_at $right]]} {
-        paint_rect metal1 [expr {$x + $strap_start}] [expr {$y + $strap_low}] \
-            [expr {$x + $strap_end}] [expr {$y + $strap_high}]
+    foreach {direction neighbour} [neighbours $column $row] {
+        if {[string match Q8_* $neighbour]} {
+            strap $name $direction
+        }
     }
-    set above $column,[expr {$row + 1}]
-    if {[dict exists $name_at $above] && [string match Q8_* [dict get $name_at $above]]} {
-        paint_rect metal1 [expr {$x + $strap_low}] [expr {$y + $strap_start}] \
-            [expr {$x + $strap_high}] [expr {$y + $strap_end}]
+}
+
+# ring dummies
+
+# Dummies on the ring of eight, left there by fewer than eight Q8 units, have no side on the
+# guard ring. Their emitters reach VSS through straps to neighbouring dummies, which end at a rim dummy.
+foreach {name column row} $units {
+    if {![string match QD_* $name]} {
+        continue
+    }
+    foreach {direction neighbour} [neighbours $column $row] {
+        if {[string match QD_* $neighbour] &&
+                ([dict exists $inner_dummies $name] || [dict exists $inner_dummies $neighbour])} {
+            strap $name $direction
+        }
     }
 }
 
@@ -271,10 +316,10 @@ port_label VSS 4 metal1 0 0 $ring_width $ring_width
 # write
 
 select top cell
-file mkdir build/mag build/gds
-cellname filepath $cell build/mag
+file mkdir $output/mag $output/gds
+cellname filepath $cell $output/mag
 save
-gds write build/gds/$cell.gds
+gds write $output/gds/$cell.gds
 
 puts [format "%s: %d units of %s at %.3f um pitch, %.3f x %.3f um" \
     $cell [dict size $site_of] $kit_cell $pitch $size $size]

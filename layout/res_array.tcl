@@ -1,7 +1,28 @@
 package require yaml
 
 set cell eldref_res_array
-set sizing [yaml::yaml2dict -file views/eldref_bgr.sizing.yaml]
+
+# a Tcl error leaves Magic at its prompt with status 0, so stop with exit 1 instead
+proc fail {message} {
+    puts stderr "eldref_res_array: $message"
+    exit 1
+}
+
+proc setting {name default} {
+    global env
+    if {[info exists env($name)] && $env($name) ne ""} {
+        return $env($name)
+    }
+    return $default
+}
+
+# sizing and output
+
+set sizing_file [setting ELDREF_SIZING views/eldref_bgr.sizing.yaml]
+set output [setting ELDREF_BUILD build]
+if {[catch {yaml::yaml2dict -file $sizing_file} sizing]} {
+    fail "$sizing_file is not readable as YAML"
+}
 set device [dict get $sizing resistor device]
 set width [dict get $sizing resistor width_um]
 set length [dict get $sizing resistor length_um]
@@ -11,6 +32,12 @@ set resistors {r2a r2b r3 r4}
 set chain_ends {r2a {VA VSS} r2b {VB VSS} r3 {VB E8} r4 {VREF VSS}}
 set ports {VA VB E8 VREF VSS}
 
+foreach resistor $resistors {
+    set count [dict get $counts $resistor]
+    if {![string is integer -strict $count] || $count < 1} {
+        fail "counts.$resistor is $count: each resistor needs at least one unit"
+    }
+}
 
 # poly.9 of the kit, resistor to any other poly
 set strip_space 0.48
@@ -22,12 +49,6 @@ set column_pitch 0.7
 set margin 0.6
 set ring_width 0.41
 set ring_space 0.8
-
-# a Tcl error leaves Magic at its prompt with status 0, so stop with exit 1 instead
-proc fail {message} {
-    puts stderr "eldref_res_array: $message"
-    exit 1
-}
 
 proc um {value} {
     return [format %.3f [expr {round($value * 200.0) / 200.0}]]
@@ -51,20 +72,43 @@ proc via {layer x y size} {
 
 # mirrored sequence
 
+# odd counts leave one unit each for the centre block: the last odd resistor takes the centre strip
+# and the others pair off around it in list order, so each pair keeps its common centroid
+proc centre_block {counts odd} {
+    set block {}
+    if {[llength $odd] % 2} {
+        set block [lindex $odd end]
+        set odd [lrange $odd 0 end-1]
+    }
+    foreach {first second} $odd {
+        set spread [expr {[llength $block] >= 2 && min([dict get $counts $first], [dict get $counts $second]) >= 3}]
+        if {!$spread} {
+            set block [concat $first $block $second]
+            continue
+        }
+
+        # a single unit each beside a block of two would stand 1.5 pitches out, past the centroid bound,
+        # so the pair takes three strips each and lands half a pitch from the centre, like the first pair
+        set block [concat $second $first $first $block $second $second $first]
+    }
+    return $block
+}
+
 proc mirrored_sequence {counts resistors} {
     set odd {}
-    set total 0
     foreach name $resistors {
-        set count [dict get $counts $name]
-        if {$count % 2} {
+        if {[dict get $counts $name] % 2} {
             lappend odd $name
         }
-        dict set half_counts $name [expr {$count / 2}]
-        incr total [expr {$count / 2}]
-        dict set placed $name 0
     }
-    if {[llength $odd] > 1} {
-        fail "counts of [join $odd { and }] are odd: a mirrored sequence has room for one odd count, at its centre"
+    set block [centre_block $counts $odd]
+    set total 0
+    foreach name $resistors {
+        set inside [llength [lsearch -all -exact $block $name]]
+        set half_count [expr {([dict get $counts $name] - $inside) / 2}]
+        dict set half_counts $name $half_count
+        incr total $half_count
+        dict set placed $name 0
     }
 
     # each step takes the resistor that lags its even share the most
@@ -82,7 +126,7 @@ proc mirrored_sequence {counts resistors} {
         lappend half $best
         dict incr placed $best
     }
-    return [concat $half $odd [lreverse $half]]
+    return [concat $half $block [lreverse $half]]
 }
 
 set sequence [mirrored_sequence $counts $resistors]
@@ -382,27 +426,64 @@ set row_text [join $lengths " + "]
 puts "$cell: $rows rows of $row_text units, [expr {$rows * $row_dummies}] end dummies, strip pitch [fixed $pitch] um, row pitch [fixed $row_pitch] um"
 puts "$cell: size [fixed [expr {$cell_x2 - $cell_x1}]] x [fixed [expr {$cell_y2 - $cell_y1}]] um"
 puts "$cell: sequence [join [lmap name $sequence {string index $name end}] {}]"
+
+# centroids
+
+set centres {}
+set field_x1 1e9
+set field_y1 1e9
+set field_x2 -1e9
+set field_y2 -1e9
+foreach strip $strips {
+    select cell [dict get $strip name]
+    lassign [box values] x1 y1 x2 y2
+    dict lappend centres [dict get $strip resistor] [list [expr {($x1 + $x2) / 2.0}] [expr {($y1 + $y2) / 2.0}]]
+    set field_x1 [expr {min($field_x1, $x1)}]
+    set field_y1 [expr {min($field_y1, $y1)}]
+    set field_x2 [expr {max($field_x2, $x2)}]
+    set field_y2 [expr {max($field_y2, $y2)}]
+}
+select clear
+set centre_x [expr {($field_x1 + $field_x2) / 2.0}]
+set centre_y [expr {($field_y1 + $field_y2) / 2.0}]
+
+# a pair beside the centre strip lands right on its bound, so the comparison allows for float rounding
+set outside {}
 foreach resistor [concat $resistors dummy] {
+    if {![dict exists $centres $resistor]} continue
     set sum_x 0.0
     set sum_y 0.0
     set count 0
-    foreach strip $strips {
-        if {[dict get $strip resistor] ne $resistor} continue
-        select cell [dict get $strip name]
-        lassign [box values] x1 y1 x2 y2
-        set sum_x [expr {$sum_x + ($x1 + $x2) / 2.0}]
-        set sum_y [expr {$sum_y + ($y1 + $y2) / 2.0}]
+    foreach centre [dict get $centres $resistor] {
+        lassign $centre x y
+        set sum_x [expr {$sum_x + $x}]
+        set sum_y [expr {$sum_y + $y}]
         incr count
     }
-    puts "$cell: $resistor $count units, centroid ([fixed [expr {$sum_x / $count}]], [fixed [expr {$sum_y / $count}]]) um"
+    set x [expr {$sum_x / $count}]
+    set y [expr {$sum_y / $count}]
+    set line "$cell: $resistor $count units, centroid ([fixed $x], [fixed $y]) um"
+    if {$resistor eq "dummy"} {
+        puts $line
+        continue
+    }
+    set offset [expr {hypot($x - $centre_x, $y - $centre_y)}]
+    set bound [expr {$pitch / $count}]
+    puts [format "%s, offset %.4f um, bound %.4f um" $line $offset $bound]
+    if {$offset > $bound + 1e-9} {
+        lappend outside [format "%s centroid lies %.4f um from the array centre, past its bound of %.4f um" \
+            $resistor $offset $bound]
+    }
 }
-select clear
+if {[llength $outside]} {
+    fail [join $outside "; "]
+}
 
 # views
 
-file mkdir build/mag build/gds
-cellname filepath $strip_cell build/mag
-cellname filepath $cell build/mag
+file mkdir $output/mag $output/gds
+cellname filepath $strip_cell $output/mag
+cellname filepath $cell $output/mag
 writeall force $strip_cell $cell
-gds write build/gds/$cell.gds
+gds write $output/gds/$cell.gds
 quit -noprompt

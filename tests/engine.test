@@ -174,19 +174,25 @@ test engine-1.1 {default sizing is not refused, its cascode gate clears the bias
     expr {[dict get $cascode gate] >= [dict get $cascode need]}
 } -result 1
 
+# The sizings with their null take minutes, so these cases read what make check-sizing
+# wrote into build/views before the tests, and a missing file fails them.
 test engine-1.2 {bin/eldref size gives the committed default sizing} -body {
-    set run [eldref size spec/eldref_bgr.yaml -o $work/x.yaml]
-    list {*}$run [same_file $work/x.yaml views/eldref_bgr.sizing.yaml]
-} -result {0 {} 1}
+    same_file build/views/eldref_bgr.sizing.yaml views/eldref_bgr.sizing.yaml
+} -result 1
 
 test engine-1.3 {bin/eldref size gives the committed 1.62 to 1.95 V sizing} -body {
-    set run [eldref size spec/window_1v62_1v95.yaml -o $work/window_1v62_1v95.yaml]
-    list {*}$run [same_file $work/window_1v62_1v95.yaml views/window_1v62_1v95.sizing.yaml]
-} -result {0 {} 1}
+    same_file build/views/eldref_bgr_1v62_1v95.sizing.yaml views/eldref_bgr_1v62_1v95.sizing.yaml
+} -result 1
+
+test engine-1.5 {the first sizing alone, before the null, is written with -first} -body {
+    set run [eldref size spec/eldref_bgr.yaml -first -o $work/first.yaml]
+    set first [yaml::yaml2dict -file $work/first.yaml]
+    list {*}$run [dict exists $first null] [dict get $first counts r3]
+} -result {0 {} 0 8}
 
 test engine-1.4 {the two windows get different mirror legs} -body {
     set default [yaml::yaml2dict -file views/eldref_bgr.sizing.yaml]
-    set window [yaml::yaml2dict -file views/window_1v62_1v95.sizing.yaml]
+    set window [yaml::yaml2dict -file views/eldref_bgr_1v62_1v95.sizing.yaml]
     list [expr {[dict get $default mirror w_um] != [dict get $window mirror w_um]}] \
         [expr {[dict get $default mirror l_um] != [dict get $window mirror l_um]}]
 } -result {1 1}

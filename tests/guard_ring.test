@@ -41,6 +41,27 @@ proc mutant {name mutation} {
     return $copy.mag
 }
 
+# the generator writes under build/ of the folder it runs in, once for each folder of this run
+proc array_for {name sizing} {
+    set folder $::work/$name
+    set layout $folder/build/mag/eldref_pnp_array.mag
+    if {[file exists $layout]} {
+        return $layout
+    }
+    file mkdir $folder
+    set sizing [file normalize $sizing]
+    cd $folder
+    try {
+        lassign [magic_run [file join $::root layout pnp_array.tcl] [list ELDREF_SIZING $sizing]] code output
+    } finally {
+        cd $::root
+    }
+    if {$code || ![file exists $layout]} {
+        error "no array built from $sizing: $output"
+    }
+    return $layout
+}
+
 test guard_ring-1.1 {the built array passes} -body {
     check $built
 } -match glob -result {0 {PASS guard_ring:*25 PNP units}}
@@ -105,5 +126,25 @@ test guard_ring-4.4 {missing sizing file} -body {
 test guard_ring-4.5 {sizing with more units than the array holds} -body {
     check $built tests/cases/sizing_26_units.yaml
 } -match glob -result {1 {FAIL guard_ring: *asks for 26}}
+
+set one_q8 tests/cases/sizing_1_q8_unit.yaml
+
+test guard_ring-5.1 {array of one Q8 unit checked against the committed sizing of eight} -body {
+    check [array_for one_q8 $one_q8]
+} -result {1 {FAIL guard_ring: eldref_pnp_array needs Q1 and 8 units Q8_*, found 1 Q8 units}}
+
+test guard_ring-5.2 {built array of eight checked against a sizing of one Q8 unit} -body {
+    check $built $one_q8
+} -result {1 {FAIL guard_ring: eldref_pnp_array needs Q1 and 1 units Q8_*, found 8 Q8 units}}
+
+test guard_ring-5.3 {array of one Q8 unit with its own sizing has no common centroid} -body {
+    check [array_for one_q8 $one_q8] $one_q8
+} -result {1 {FAIL guard_ring: centroids of Q1 and Q8 differ by more than one grid step}}
+
+test guard_ring-5.4 {the one Q8 unit sits one pitch below and left of Q1} -body {
+    set layout [array_for one_q8 $one_q8]
+    lassign [magic_run checks/guard_ring.tcl [list ELDREF_LAYOUT $layout ELDREF_SIZING $one_q8 ELDREF_WORK $work]] code output
+    lsearch -inline -regexp [split $output \n] {^centroid:}
+} -result {centroid: Q8 lies -6.4400 um, -6.4400 um from Q1}
 
 cleanupTests

@@ -54,10 +54,10 @@ test spec-1.1 {default window reads with volts, C and amperes} -body {
 } -result {}
 
 test spec-1.2 {second window reads with everything but its name and min_v equal} -body {
-    mismatches [eldref::spec::read spec/window_1v62_1v95.yaml] {
-        name window_1v62_1v95 kit sky130A vdd_min 1.62 vdd_max 1.95 temp_min -40 temp_max 125
+    mismatches [eldref::spec::read spec/eldref_bgr_1v62_1v95.yaml] {
+        name eldref_bgr_1v62_1v95 kit sky130A vdd_min 1.62 vdd_max 1.95 temp_min -40 temp_max 125
         vref 0.6 pnp_current 1.5e-6 budget_current 25e-6 n 8
-        resistor res_high_po device sky130_fd_pr__res_high_po_0p69 file spec/window_1v62_1v95.yaml
+        resistor res_high_po device sky130_fd_pr__res_high_po_0p69 file spec/eldref_bgr_1v62_1v95.yaml
     }
 } -result {}
 

@@ -50,7 +50,7 @@ C {devices/lab_pin.sym} 160 210 0 1 {name=l11 lab=VSS}
 C {devices/lab_pin.sym} 160 180 0 1 {name=l12 lab=VSS}
 T {folded cascode} 500 -160 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} 540 0 0 0 {name=MF1
-W=96
+W=94
 L=8
 nf=1
 mult=1
@@ -62,7 +62,7 @@ C {devices/lab_pin.sym} 520 0 0 0 {name=l14 lab=OUT}
 C {devices/lab_pin.sym} 560 -30 0 1 {name=l15 lab=VDD}
 C {devices/lab_pin.sym} 560 0 0 1 {name=l16 lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 740 0 0 0 {name=MF2
-W=96
+W=94
 L=8
 nf=1
 mult=1
@@ -171,7 +171,7 @@ C {devices/lab_pin.sym} 1020 180 0 0 {name=l50 lab=NB}
 C {devices/lab_pin.sym} 1060 210 0 1 {name=l51 lab=VSS}
 C {devices/lab_pin.sym} 1060 180 0 1 {name=l52 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 1240 0 0 0 {name=MPNC
-W=48
+W=47
 L=8
 nf=1
 mult=1

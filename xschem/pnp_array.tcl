@@ -7,7 +7,11 @@ if {[info exists env(ELDREF_SIZING)] && $env(ELDREF_SIZING) ne ""} {
 } else {
     set sizing [file join $root views eldref_bgr.sizing.yaml]
 }
-set output [file join $here eldref_pnp_array.sch]
+set folder $here
+if {[info exists env(ELDREF_SCHEMATICS)] && $env(ELDREF_SCHEMATICS) ne ""} {
+    set folder $env(ELDREF_SCHEMATICS)
+}
+set output [file join $folder eldref_pnp_array.sch]
 
 proc stop {message} {
     puts stderr "pnp_array: $message"
@@ -19,7 +23,7 @@ proc stop {message} {
 if {[catch {yaml::yaml2dict -file $sizing} spec]} {
     stop "$sizing is not readable as YAML"
 }
-foreach key {q1_units q8_units reference_units dummy_units} {
+foreach key {n q1_units q8_units reference_units dummy_units} {
     if {[catch {dict get $spec pnp $key} value] || ![string is integer -strict $value]} {
         stop "$sizing: pnp.$key is missing or not an integer"
     }
@@ -30,6 +34,12 @@ if {$q1_units != 1 || $reference_units != 1} {
 }
 if {$q1_units + $q8_units + $reference_units + $dummy_units != 25} {
     stop "pnp counts add up to [expr {$q1_units + $q8_units + $reference_units + $dummy_units}], the array holds 25"
+}
+if {$q8_units < 1 || $q8_units > 8} {
+    stop "the sizing asks for $q8_units Q8 units, the ring around Q1 holds one to eight"
+}
+if {$n != $q8_units} {
+    stop "pnp.n is $n and pnp.q8_units is $q8_units, the ratio is set by the Q8 units alone"
 }
 set model [string map {sky130_fd_pr__ ""} [dict get $spec pnp device]]
 
@@ -49,7 +59,7 @@ for {set i 0} {$i < $dummy_units} {incr i} {
 set lines {}
 lappend lines "v {xschem version=3.4.7 file_version=1.2}"
 lappend lines "G {}" "K {}" "V {}" "S {}" "E {}"
-lappend lines "T {Written by xschem/pnp_array.tcl from views/eldref_bgr.sizing.yaml. Edit the script, not this file.} -40 -160 0 0 0.4 0.4 {}"
+lappend lines "T {Written by xschem/pnp_array.tcl from views/[file tail $sizing]. Edit the script, not this file.} -40 -160 0 0 0.4 0.4 {}"
 lappend lines "T {Q1 and the Q8 units form the 1 : $q8_units pair, QREF feeds the start-up, QD_* are shorted dummies.} -40 -120 0 0 0.3 0.3 {}"
 
 set pin_y -40

@@ -1,7 +1,15 @@
 package require yaml
 
 set cell eldref_res_array
-set sizing [yaml::yaml2dict -file views/eldref_bgr.sizing.yaml]
+set sizing_file views/eldref_bgr.sizing.yaml
+if {[info exists env(ELDREF_SIZING)] && $env(ELDREF_SIZING) ne ""} {
+    set sizing_file $env(ELDREF_SIZING)
+}
+set folder xschem
+if {[info exists env(ELDREF_SCHEMATICS)] && $env(ELDREF_SCHEMATICS) ne ""} {
+    set folder $env(ELDREF_SCHEMATICS)
+}
+set sizing [yaml::yaml2dict -file $sizing_file]
 set device [dict get $sizing resistor device]
 set length [dict get $sizing resistor length_um]
 set counts [dict get $sizing counts]
@@ -25,7 +33,7 @@ set dummies [expr {$rows * $row_dummies}]
 
 set lines {}
 lappend lines "v {xschem version=3.4.5 file_version=1.2}" "G {}" "K {}" "V {}" "S {}" "E {}"
-lappend lines "T {xschem/res_array.tcl wrote this schematic from views/eldref_bgr.sizing.yaml} 0 -200 0 0 0.4 0.4 {}"
+lappend lines "T {xschem/res_array.tcl wrote this schematic from views/[file tail $sizing_file]} 0 -200 0 0 0.4 0.4 {}"
 lappend lines "T {$units units and $dummies shorted dummies of $device, L = $length um} 0 -160 0 0 0.4 0.4 {}"
 
 proc label {x y net} {
@@ -82,7 +90,7 @@ foreach resistor [concat $resistors dummy] {
     incr y 200
 }
 
-set channel [open xschem/$cell.sch w]
+set channel [open [file join $folder $cell.sch] w]
 puts $channel [join $lines \n]
 close $channel
-puts "$cell: wrote xschem/$cell.sch, $units units in series chains and $dummies dummies"
+puts "$cell: wrote [file join $folder $cell.sch], $units units in series chains and $dummies dummies"

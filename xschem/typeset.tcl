@@ -150,13 +150,19 @@ proc note {x y height text} {
 
 # output
 
+# ELDREF_SCHEMATICS sends the schematic to another folder, where the sizing engine netlists
+# a window's core without touching the committed schematics
 proc write_schematic {cell} {
-    global here lines script sizing_file
+    global here lines script sizing_file env
     set header [list "v {xschem version=3.4.7 file_version=1.2}" "G {}" "K {}" "V {}" "S {}" "E {}"]
     lappend header "T {Written by xschem/$script from [file tail $sizing_file]. Edit the script, not this file.} 0 -440 0 0 0.4 0.4 {}"
-    set output [file join $here $cell.sch]
+    set folder $here
+    if {[info exists env(ELDREF_SCHEMATICS)] && $env(ELDREF_SCHEMATICS) ne ""} {
+        set folder $env(ELDREF_SCHEMATICS)
+    }
+    set output [file join $folder $cell.sch]
     set channel [open $output w]
     puts $channel [join [concat $header $lines] \n]
     close $channel
-    puts "$script: wrote xschem/$cell.sch"
+    puts "$script: wrote [expr {$folder eq $here ? "xschem/$cell.sch" : $output}]"
 }

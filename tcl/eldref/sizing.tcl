@@ -55,6 +55,9 @@ namespace eval eldref::sizing {
     variable pair_area 157.0
     variable pair_widths {56 64 72 80 96 112 128 160}
     variable tail_current 1e-6
+    variable opamp_fold_current 1e-6
+    variable opamp_cascode_current 0.5e-6
+    variable fold_area 768.0
 
     # always-on branches are stacks of long PMOS in series, so that each carries tens of nanoamps
     variable stacks {MRA 6 MTA 4 MSP 8}
@@ -193,15 +196,36 @@ proc eldref::sizing::size {spec tables} {
     set r4 [expr {$vref / ($vf / $r2 + $dvf_anchor / $r3_exact)}]
     dict set result exact [dict create r2 $r2 r3 $r3_exact r4 $r4 ratio $ratio]
 
-    # whole units; the mirrored sequence of the array has room for one odd count,
-    # so the matched pair R2a and R2b takes the nearest even count
-    set r2_units [expr {2 * round($r2 / $unit / 2.0)}]
+    dict set result state [dict create kind $kind length $length unit $unit ptat $ptat veb $veb \
+        temperatures $temperatures pnp_current $pnp_current kelvin $kelvin]
+
+    # nearest whole units, which the null of the simulated core replaces
+    set r2_units [expr {round($r2 / $unit)}]
     set r4_units [expr {round($r4 / $unit)}]
+
+    # the thesis's VEB slope is compared only, its PNP is another process's
+    dict set result thesis_slope [expr {([eldref::equations::vbe_value $fit 120] \
+        - [eldref::equations::vbe_value $fit -20]) / 140.0}]
+
+    with_counts $spec $tables $result $r2_units $r4_units
+}
+
+# everything that follows from whole counts of R2a, R2b and R4
+proc eldref::sizing::with_counts {spec tables result r2_units r4_units} {
+    variable r3_units
+    set file [dict get $spec file]
+    dict with result state {}
+    set unit [dict get $result state unit]
+    set r3_exact [dict get $result exact r3]
+    set r2 [dict get $result exact r2]
+    set r4 [dict get $result exact r4]
+    set ratio [dict get $result exact ratio]
+    set vf [dict get $result fit veb0]
+    set slope [dict get $result slope]
+    set dvf_anchor [dict get $result dvf anchor]
+    set dvf_slope [dict get $result dvf slope]
     if {$r2_units < 2 || $r4_units < 1} {
         error "$file: R2 of [number $r2] ohm and R4 of [number $r4] ohm give no whole units of [number $unit] ohm"
-    }
-    if {$r4_units % 2 && $r3_units % 2} {
-        error "R3 of $r3_units units and R4 of $r4_units units are both odd, the array places one odd count"
     }
     set r2_round [expr {$r2_units * $unit}]
     set r4_round [expr {$r4_units * $unit}]
@@ -241,10 +265,6 @@ proc eldref::sizing::size {spec tables} {
     }
     dict set result supply $supply
 
-    # the thesis's VEB slope is compared only, its PNP is another process's
-    dict set result thesis_slope [expr {([eldref::equations::vbe_value $fit 120] \
-        - [eldref::equations::vbe_value $fit -20]) / 140.0}]
-
     dict set result headroom [headroom $spec $tables $temperatures $branch $veb]
     dict set result devices [devices $result]
     return $result
@@ -255,6 +275,8 @@ proc eldref::sizing::size {spec tables} {
 proc eldref::sizing::devices {result} {
     variable width_grid
     variable bias_leg_current
+    variable opamp_fold_current
+    variable opamp_cascode_current
     variable start_up
     variable opamp_devices
     variable fixed_devices
@@ -276,6 +298,19 @@ proc eldref::sizing::devices {result} {
         [dict get $cascode length]]
     set core [dict merge $core $fixed_devices $start_up]
     set opamp $opamp_devices
+
+    # The fold sources and the NCB source take their gate from MG, so they keep the
+    # mirror legs' W/L in the ratio of their currents, at their own matched area.
+    variable fold_area
+    set mirror_ratio [expr {[dict get $mirror width] / [dict get $mirror length] / [dict get $result branch_anchor]}]
+    foreach {names current area} [list {MF1 MF2} $opamp_fold_current $fold_area MPNC $opamp_cascode_current [expr {$fold_area / 2}]] {
+        set aspect [expr {$mirror_ratio * $current}]
+        set length [expr {round(sqrt($area / $aspect) / $width_grid) * $width_grid}]
+        set width [expr {round($aspect * $length / $width_grid) * $width_grid}]
+        foreach name $names {
+            dict set opamp $name [list $width $length]
+        }
+    }
     set tail [dict get $result headroom tail]
     foreach name {MIN1 MIN2} {
         dict set opamp $name [list [dict get $tail width] [dict get $tail length]]
@@ -538,6 +573,7 @@ proc eldref::sizing::write {result path command} {
         "  vref_error_mv: [fixed [expr {([dict get $rounded vref] - [dict get $spec vref]) * 1e3}] 2]" \
         "  slope_uv_per_c: [fixed [expr {[dict get $rounded residual] * 1e6}] 2]" \
         "" \
+        {*}[null_lines $result] \
         "loop:" \
         "  branch_current_ua: [fixed [expr {[dict get $result branch_anchor] * 1e6}] 3]" \
         "  za_ohm: [expr {round([dict get $impedances za])}]" \
@@ -568,6 +604,23 @@ proc eldref::sizing::write {result path command} {
     set channel [open $path w]
     puts $channel [join $lines \n]
     close $channel
+}
+
+proc eldref::sizing::null_lines {result} {
+    if {![dict exists $result null]} {
+        return {}
+    }
+    set null [dict get $result null]
+    list "null:" \
+        "  passes: [dict get $null passes]" \
+        "  r2_over_r3: [fixed [dict get $null ratio] 4]" \
+        "  slope_uv_per_c: [fixed [expr {[dict get $null slope] * 1e6}] 3]" \
+        "  supply_v: [number [dict get $null vdd]]" \
+        "  residual_slope_uv_per_c: [fixed [expr {[dict get $null residual] * 1e6}] 2]" \
+        "  box_ppm_per_c: [fixed [dict get $null box] 2]" \
+        "  vref_v: [fixed [dict get $null vref] 4]" \
+        "  vref_error_mv: [fixed [expr {([dict get $null vref] - [dict get $result spec vref]) * 1e3}] 2]" \
+        ""
 }
 
 proc eldref::sizing::device_lines {devices} {

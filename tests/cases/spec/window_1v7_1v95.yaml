@@ -1,7 +1,7 @@
-name: window_1v62_1v95
+name: window_1v7_1v95
 kit: sky130A
 supply:
-  min_v: 1.62
+  min_v: 1.70
   max_v: 1.95
 temperature:
   min_c: -40

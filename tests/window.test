@@ -1,0 +1,312 @@
+package require tcltest
+namespace import ::tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+cd $root
+lappend auto_path [file join $root tcl]
+package require eldref
+set cases tests/cases/spec
+set work build/test/window
+file delete -force $work
+file mkdir $work
+
+proc slurp {path} {
+    set channel [open $path r]
+    fconfigure $channel -encoding utf-8
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+set default [slurp signoff/eldref_bgr.limits.toml]
+set locked [slurp signoff/eldref_bgr_1v62_1v95.limits.toml]
+
+# exit status and standard error of one bin/eldref run
+proc eldref {args} {
+    set errors $::work/stderr.txt
+    set status 0
+    if {[catch {exec bin/eldref {*}$args 2> $errors} message options]} {
+        set code [dict get $options -errorcode]
+        if {[lindex $code 0] ne "CHILDSTATUS"} {
+            error $message
+        }
+        set status [lindex $code 2]
+    }
+    list $status [string trim [slurp $errors]]
+}
+
+proc same {first second} {
+    if {$first eq $second} {
+        return 1
+    }
+    if {[string is double -strict $first] && [string is double -strict $second]} {
+        return [expr {$first == $second}]
+    }
+    if {[string is list $first] && [string is list $second]
+            && [llength $first] == [llength $second] && [llength $first] > 1} {
+        foreach one $first other $second {
+            if {![same $one $other]} {
+                return 0
+            }
+        }
+        return 1
+    }
+    return 0
+}
+
+# tables compared in order, numbers numerically
+proc differences {first second} {
+    set result {}
+    if {[llength $first] != [llength $second]} {
+        lappend result "[llength $first] tables against [llength $second]"
+    }
+    foreach one $first other $second {
+        lassign $one kind keys
+        lassign $other other_kind other_keys
+        set label "$kind [expr {[dict exists $keys name] ? [dict get $keys name] : {}}]"
+        if {$kind ne $other_kind} {
+            lappend result "$label: against a $other_kind table"
+            continue
+        }
+        foreach key [lsort -unique [concat [dict keys $keys] [dict keys $other_keys]]] {
+            if {![dict exists $keys $key] || ![dict exists $other_keys $key]} {
+                lappend result "$label: $key in one file only"
+            } elseif {![same [dict get $keys $key] [dict get $other_keys $key]]} {
+                lappend result "$label: $key [dict get $keys $key] against [dict get $other_keys $key]"
+            }
+        }
+    }
+    return $result
+}
+
+proc tables {kind text} {
+    set result {}
+    foreach table [eldref::window::parse $text] {
+        if {[lindex $table 0] eq $kind} {
+            lappend result [lindex $table 1]
+        }
+    }
+    return $result
+}
+
+proc corner_supplies {text} {
+    set result {}
+    foreach corner [tables corner $text] {
+        lappend result [dict get $corner name] [dict get $corner vdd]
+    }
+    return $result
+}
+
+proc row_supplies {text} {
+    set result {}
+    foreach row [tables spec $text] {
+        if {[dict exists $row at vdd]} {
+            lappend result [dict get $row name] [dict get $row at vdd]
+        }
+    }
+    return $result
+}
+
+# every key that no window moves
+proc fixed_keys {text} {
+    set result {}
+    foreach table [eldref::window::parse $text] {
+        lassign $table kind keys
+        if {$kind eq "corner"} {
+            dict unset keys vdd
+        }
+        if {[dict exists $keys at vdd]} {
+            dict unset keys at vdd
+        }
+        dict unset keys about
+        lappend result [list $kind $keys]
+    }
+    return $result
+}
+
+proc changed_abouts {text} {
+    set result {}
+    foreach row [tables spec $::default] other [tables spec $text] {
+        if {[dict get $row about] ne [dict get $other about]} {
+            lappend result [dict get $other name] [dict get $other about]
+        }
+    }
+    return $result
+}
+
+# reader
+
+test window-1.1 {the default limits read as the top keys, eight corners and twelve rows} -body {
+    set count {}
+    foreach table [eldref::window::parse $default] {
+        dict incr count [lindex $table 0]
+    }
+    return $count
+} -result {top 1 corner 8 spec 12}
+
+test window-1.2 {inline tables, arrays, booleans and strings read as Tcl values} -body {
+    set rows [tables spec $default]
+    list [lindex [eldref::window::parse $default] 0] \
+        [dict get [lindex $rows 2] at] [dict get [lindex $rows 10] stretch] \
+        [dict get [lindex $rows 10] max] [dict get [lindex $rows 4] about]
+} -result {{top {kind analog kit sky130}} {temp {-40 27 125} vdd {1.4 1.95}} true 40000\
+    {VREF within 1% of its settled value, counted from the start of a 10 us supply ramp, from every initial node state in the bench}}
+
+test window-1.3 {numbers read as numbers} -body {
+    lindex [eldref::window::parse "a = 1.70\nb = 1_000\nc = 2.5e-1\nd = +3\ne = -40\nf = \[1.620, 1.95\]\n"] 0 1
+} -result {a 1.7 b 1000 c 0.25 d 3 e -40 f {1.62 1.95}}
+
+test window-1.4 {a hash inside a string is no comment, and escapes are read} -body {
+    lindex [eldref::window::parse "name = \"a # b\\t\\\"c\\\"\"  # note\n"] 0 1
+} -result "name {a # b\t\"c\"}"
+
+# second window
+
+test window-2.1 {1.62 to 1.95 V gives the locked second window row by row and corner by corner} -body {
+    differences [eldref::window::parse [eldref::window::limits $default 1.62 1.95]] \
+        [eldref::window::parse $locked]
+} -result {}
+
+test window-2.2 {bin/eldref limits of the second window's spec gives the locked file} -body {
+    set run [eldref limits spec/eldref_bgr_1v62_1v95.yaml -o $work/eldref_bgr_1v62_1v95.limits.toml]
+    list [lindex $run 0] [differences [eldref::window::parse [slurp $work/eldref_bgr_1v62_1v95.limits.toml]] \
+        [eldref::window::parse $locked]]
+} -result {0 {}}
+
+# 1.70 to 1.95 V
+
+set output build/window_1v7_1v95/window_1v7_1v95.limits.toml
+file delete -force $output
+
+test window-3.1 {bin/eldref limits writes to build/NAME/NAME.limits.toml by default} -body {
+    list {*}[eldref limits $cases/window_1v7_1v95.yaml] [file exists $output]
+} -result {0 {} 1}
+
+test window-3.2 {corners of 1.4 V move to 1.70 V, those of 1.95 V stay, tt stays at 1.8 V} -body {
+    corner_supplies [slurp $output]
+} -result {tt 1.8 ss 1.7 ff 1.95 sf 1.7 fs 1.7 ss_rlow 1.7 sf_rlow 1.7 ff_rhigh 1.7}
+
+test window-3.3 {at supplies run from 1.70 V to 1.95 V} -body {
+    row_supplies [slurp $output]
+} -result {tc {1.7 1.8 1.95} psrr {1.7 1.95} idd {1.7 1.95} startup {1.7 1.95} startup_mc 1.7\
+    vref {1.7 1.95} pd_idd {1.7 1.95} pd_vref {1.7 1.95}}
+
+test window-3.4 {limits, names and temperatures are those of the default window} -body {
+    differences [fixed_keys [slurp $output]] [fixed_keys $default]
+} -result {}
+
+test window-3.5 {only the about text that names the supply range changes} -body {
+    changed_abouts [slurp $output]
+} -result {line {change of VREF across the supply range 1.7 to 1.95 V}}
+
+# 1.85 to 1.95 V, finding V6
+
+test window-4.1 {tt and the middle tc supply sit at the 1.85 V low end} -body {
+    eldref limits $cases/window_1v85_1v95.yaml -o $work/window_1v85_1v95.limits.toml
+    set text [slurp $work/window_1v85_1v95.limits.toml]
+    list [dict get [lindex [tables corner $text] 0] vdd] [dict get [lindex [tables spec $text] 0] at vdd]
+} -result {1.85 {1.85 1.85 1.95}}
+
+test window-4.2 {no corner or at supply lies outside 1.85 to 1.95 V} -body {
+    set text [slurp $work/window_1v85_1v95.limits.toml]
+    set supplies [dict values [corner_supplies $text]]
+    foreach list [dict values [row_supplies $text]] {
+        lappend supplies {*}$list
+    }
+    list [tcl::mathfunc::min {*}$supplies] [tcl::mathfunc::max {*}$supplies]
+} -result {1.85 1.95}
+
+test window-4.3 {a window below 1.8 V puts tt at its high end} -body {
+    set text [eldref::window::limits $default 1.2 1.6]
+    list [dict get [lindex [tables corner $text] 0] vdd] [dict get [lindex [tables spec $text] 0] at vdd]
+} -result {1.6 {1.2 1.6 1.6}}
+
+# default window
+
+test window-5.1 {the default window gives the default file byte for byte} -body {
+    expr {[eldref::window::limits $default 1.4 1.95] eq $default}
+} -result 1
+
+test window-5.2 {bin/eldref limits of the default spec gives the default limits} -body {
+    set default_output build/eldref_bgr/eldref_bgr.limits.toml
+    file delete $default_output
+    set run [eldref limits spec/eldref_bgr.yaml]
+    list {*}$run [differences [eldref::window::parse [slurp $default_output]] [eldref::window::parse $default]]
+} -result {0 {} {}}
+
+# refusals
+
+test window-6.1 {an output in signoff/ is refused and not written} -body {
+    set run [eldref limits $cases/window_1v7_1v95.yaml -o signoff/window_1v7_1v95.limits.toml]
+    list {*}$run [file exists signoff/window_1v7_1v95.limits.toml]
+} -match regexp -result {^1 {eldref: signoff/window_1v7_1v95\.limits\.toml is in signoff/[^\n]*locked[^\n]*} 0$}
+
+test window-6.2 {an output that reaches signoff/ through build/ is refused} -body {
+    set path $work/../../../signoff/window_1v7_1v95.limits.toml
+    set run [eldref limits $cases/window_1v7_1v95.yaml -o $path]
+    list [lindex $run 0] [string match "*is in signoff/*" [lindex $run 1]] \
+        [file exists signoff/window_1v7_1v95.limits.toml]
+} -result {1 1 0}
+
+test window-6.3 {the locked second window is not overwritten} -body {
+    set run [eldref limits $cases/window_1v85_1v95.yaml -o ./signoff/eldref_bgr_1v62_1v95.limits.toml]
+    list [lindex $run 0] [expr {[slurp signoff/eldref_bgr_1v62_1v95.limits.toml] eq $locked}]
+} -result {1 1}
+
+test window-6.4 {garbled lines are refused by their number} -body {
+    set result {}
+    foreach line [list \
+            "vdd = \[1.4, 1.95" \
+            "at = \{vdd = \[1.4, 1.95\]" \
+            "name = \"tt" \
+            "vdd 1.4" \
+            "\[corner\]" \
+            "max = 60 60" \
+            "max = 060" \
+            "stretch = yes" \
+            "about = \"a \\q b\"" \
+            "at = \{vdd = \[1.4\], vdd = \[1.95\]\}" \
+            "name = \"ss\""] {
+        if {[catch {eldref::window::parse "kind = \"analog\"\n\n\[\[corner\]\]\nname = \"tt\"\n$line\n"} message]} {
+            lappend result [lindex [split $message :] 0]
+        } else {
+            lappend result read
+        }
+    }
+    return $result
+} -result [lrepeat 11 {line 5}]
+
+test window-6.5 {a garbled default is refused by its line before any supply moves} -body {
+    set lines [split $default \n]
+    set at [lsearch -exact $lines {at = {vdd = [1.4, 1.8, 1.95]}}]
+    lset lines $at [string range [lindex $lines $at] 0 end-1]
+    list [catch {eldref::window::limits [join $lines \n] 1.62 1.95} message] \
+        [string match "line [expr {$at + 1}]: at: *" $message]
+} -result {1 1}
+
+test window-6.6 {a supply that is neither end of the default window nor 1.8 V is refused} -body {
+    set lines [split $default \n]
+    set at [lsearch -exact $lines {vdd = 1.8}]
+    lset lines $at {vdd = 1.7}
+    list [catch {eldref::window::limits [join $lines \n] 1.62 1.95} message] \
+        [string match "line [expr {$at + 1}]: supply 1.7 V *" $message]
+} -result {1 1}
+
+test window-6.7 {a window with its ends the wrong way round is refused} -body {
+    list [catch {eldref::window::limits $default 1.95 1.62} message] $message
+} -result {1 {VDD_MIN 1.95 V must be below VDD_MAX 1.62 V}}
+
+test window-6.8 {a missing specification file is refused by name} -body {
+    join [eldref limits $work/absent.yaml -o $work/absent.limits.toml]
+} -match regexp -result {^1 eldref: build/test/window/absent\.yaml:\d+: cannot read}
+
+test window-6.9 {refused runs write no limits} -body {
+    file exists $work/absent.limits.toml
+} -result 0
+
+test window-6.10 {limits without a spec prints the usage with status 2} -body {
+    lassign [eldref limits] status message
+    list $status [string match "*bin/eldref limits SPEC \\\[-o FILE\\\]*" $message]
+} -result {2 1}
+
+cleanupTests

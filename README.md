@@ -17,11 +17,12 @@ The sizing of a window is written by the engine from its specification in spec/.
 bin/eldref size spec/eldref_bgr.yaml
 ```
 
-This writes views/eldref_bgr.sizing.yaml, which the layout generators and schematic scripts read. `make sizing` writes the sizing of every window in spec/, and `make check-sizing` fails when a committed sizing differs from what the engine writes now.
+This writes views/eldref_bgr.sizing.yaml, which the layout generators and schematic scripts read. The engine nulls the temperature coefficient on the simulated core, which takes a minute or two a window. `make sizing` writes the sizing of every window in spec/, and `make check-sizing` fails when a committed sizing differs from what the engine writes now.
 
 | Command | Does |
 |---|---|
-| `make check-mismatch` | VREF of the schematic in 40 fixed-seed mismatch samples, failing above 25 mV of three sigma |
+| `bin/eldref window SPEC` | a window's benches and sign-off configuration under build/NAME |
+| `make check-mismatch` | VREF of each window's schematic in 40 fixed-seed mismatch samples, failing above 25 mV of three sigma |
 | `make loop` | loop gain and phase margin of the schematic at every corner and supply end |
 | `make studies` | the studies outside CI |
 
@@ -40,16 +41,17 @@ The kit is found through `PDK_ROOT`, with `PDK` set to sky130A.
 
 ## Sign-off
 
-Sign-off is the machine's `signoff` command, which the project configures in signoff/eldref_bgr.toml and never changes.
+Sign-off is the machine's `signoff` command, which the project configures in signoff/eldref_bgr.toml for the default window and in signoff/eldref_bgr_1v62_1v95.toml for the window of 1.62 V to 1.95 V, and never changes.
 
 ```
 signoff run signoff/eldref_bgr.toml
+signoff run signoff/eldref_bgr_1v62_1v95.toml
 ```
 
 Only a last line of `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that everything that failed is listed in signoff/pending, which holds each row, cell and fault of the specification that is not built or not met yet.
 
 ## Continuous integration
 
-.ci/run installs the packages it uses, checks the committed sizings with `make check-sizing`, builds every view from a clean build/, runs `make test` and `make check-mismatch`, runs `signoff run signoff/eldref_bgr.toml` whole and prints signoff/pending.
+.ci/run installs the packages it uses, checks the committed sizings with `make check-sizing`, builds every view from a clean build/, runs `make test` and `make check-mismatch`, runs `signoff run` whole on both windows, prints the time of each check from report.json and prints signoff/pending. It fails when either window's sign-off fails.
 
 On a clean clone with an empty HOME, one run of .ci/run took 33 s with all 8 cores of the development machine and 34 s when held to 2 cores with taskset, both on 2026-12-25 for the commit that added the two arrays. The 60-minute limit of CI leaves room for the benches that follow.
