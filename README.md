@@ -54,4 +54,4 @@ Only a last line of `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` 
 
 .ci/run installs the packages it uses, checks the committed sizings with `make check-sizing`, builds every view from a clean build/, runs `make test` and `make check-mismatch`, runs `signoff run` whole on both windows, prints the time of each check from report.json and prints signoff/pending. It fails when either window's sign-off fails.
 
-On a clean clone with an empty HOME, one run of .ci/run took 33 s with all 8 cores of the development machine and 34 s when held to 2 cores with taskset, both on 2026-12-25 for the commit that added the two arrays. The 60-minute limit of CI leaves room for the benches that follow.
+On a clean clone with an empty HOME and all 8 cores of the development machine, one run of .ci/run took 1322 s on 2026-12-25, for the commit that added the Newton null and the second window. Of that, the faults check of the default window took 690 s, because the n = 1 fault runs the whole spec check on a clean copy beside the faulty one, and the spec checks took 128 s and 96 s. A run held to 2 cores with taskset was not timed for this commit. At the four-fold of these check times it would come near the 60-minute limit of CI, so the 2-core time is the next figure to measure.
