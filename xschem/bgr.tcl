@@ -1,11 +1,5 @@
 source [file join [file dirname [info script]] typeset.tcl]
 
-proc devices {table} {
-    foreach {kind name x y drain gate source} $table {
-        fet $kind $name $x $y $drain $gate $source [size devices $name]
-    }
-}
-
 # stack devices are numbered from the VDD end; the inner nets take the lower-case stack name.
 proc stack {name x y end} {
     set count [stack_height $name]
@@ -24,7 +18,7 @@ ports eldref_bgr 0 -320
 # mirror and cascodes
 
 note 0 -160 0.4 "mirror and cascodes"
-devices {
+devices devices {
     pfet MA 40 0 DA MG VDD
     pfet MB 240 0 DB MG VDD
     pfet M4 440 0 D4 MG VDD
@@ -38,7 +32,7 @@ devices {
 # bias
 
 note 900 -160 0.4 "bias"
-devices {
+devices devices {
     nfet MNB 940 160 NB NB VSS
     nfet MNCG 1140 160 CG NB VSS
     pfet MPCG 1140 0 CG CG VDD
@@ -64,7 +58,7 @@ mim CO 240 560 VREF VSS [size devices CO]
 # power-down
 
 note 500 400 0.4 "power-down"
-devices {
+devices devices {
     pfet MPDI 540 560 PDB PD VDD
     nfet MNDI 540 720 PDB PD VSS
     pfet MPDM 740 560 MG PDB VDD
@@ -78,14 +72,14 @@ devices {
 note 0 960 0.4 "start-up"
 stack MRA 40 1120 EREF
 stack MTA 240 1120 TB
-devices {
+devices devices {
     nfet MTB 640 1120 TB TB VSS
     nfet MST 840 1120 CS TB VSS
     nfet MS1 1040 1120 S VA CS
     nfet MS2 1240 1120 VDD EREF CS
 }
 stack MSP 440 1120 S
-devices {
+devices devices {
     pfet MV1P 640 1300 S1 S VDD
     nfet MV1N 640 1460 S1 S VSS
     pfet MN1P 840 1300 KX S1 VDD

@@ -7,18 +7,16 @@ ports eldref_opamp 0 -320
 # input pair and tail
 
 note 0 -160 0.4 "input pair and tail"
-foreach {kind name x y drain gate source} {
+devices opamp {
     nfet MIN1 40 0 F1 INP TAIL
     nfet MIN2 240 0 F2 INN TAIL
     nfet MT 140 180 TAIL NB VSS
-} {
-    fet $kind $name $x $y $drain $gate $source [size opamp $name]
 }
 
 # folded cascode
 
 note 500 -160 0.4 "folded cascode"
-foreach {kind name x y drain gate source} {
+devices opamp {
     pfet MF1 540 0 F1 OUT VDD
     pfet MF2 740 0 F2 OUT VDD
     pfet MFC1 540 160 O1 PCB F1
@@ -27,20 +25,16 @@ foreach {kind name x y drain gate source} {
     nfet MNC2 740 320 OUT NCB M2
     nfet MNM1 540 480 M1 O1 VSS
     nfet MNM2 740 480 M2 O1 VSS
-} {
-    fet $kind $name $x $y $drain $gate $source [size opamp $name]
 }
 
 # cascode bias
 
 note 1000 -160 0.4 "cascode bias"
-foreach {kind name x y drain gate source} {
+devices opamp {
     pfet MPPC 1040 0 PCB PCB VDD
     nfet MNPC 1040 180 PCB NB VSS
     pfet MPNC 1240 0 NCB OUT VDD
     nfet MNNC 1240 180 NCB NCB VSS
-} {
-    fet $kind $name $x $y $drain $gate $source [size opamp $name]
 }
 
 write_schematic eldref_opamp

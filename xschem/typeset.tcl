@@ -143,6 +143,13 @@ proc ports {cell x y} {
     }
 }
 
+# one fet a row of kind, name, place and nets, sized from a section of the sizing
+proc devices {section table} {
+    foreach {kind name x y drain gate source} $table {
+        fet $kind $name $x $y $drain $gate $source [size $section $name]
+    }
+}
+
 proc note {x y height text} {
     global lines
     lappend lines "T {$text} $x $y 0 0 $height $height {}"
