@@ -23,7 +23,7 @@ CELLS = $(ARRAYS) eldref_opamp eldref_bgr
 WINDOWS = $(basename $(notdir $(wildcard spec/*.yaml)))
 ENGINE = bin/eldref $(wildcard tcl/eldref/*.tcl)
 
-.PHONY: all windows layouts netlists schematics sizing check-sizing test check-layout check-mismatch signoff loop studies clean
+.PHONY: all windows layouts netlists schematics sizing check-sizing test check-layout check-mismatch signoff loop studies crossings clean
 
 all: layouts netlists windows
 
@@ -48,17 +48,17 @@ build/views/%.sizing.yaml: spec/%.yaml $(ENGINE)
 
 # layouts
 
-layouts: $(ARRAYS:%=build/gds/%.gds)
+layouts: $(ARRAYS:%=build/eldref_bgr/gds/%.gds)
 
 # magic exits with status 0 after a tcl error, so the rule looks for its output
-build/gds/eldref_pnp_array.gds: layout/pnp_array.tcl $(SIZING)
-	@mkdir -p build/gds build/mag
+build/eldref_bgr/gds/eldref_pnp_array.gds: layout/pnp_array.tcl $(SIZING)
+	@mkdir -p build/eldref_bgr/gds build/eldref_bgr/mag
 	rm -f $@
 	$(MAGIC) layout/pnp_array.tcl </dev/null
 	test -s $@
 
-build/gds/eldref_res_array.gds: layout/res_array.tcl $(SIZING)
-	@mkdir -p build/gds build/mag
+build/eldref_bgr/gds/eldref_res_array.gds: layout/res_array.tcl $(SIZING)
+	@mkdir -p build/eldref_bgr/gds build/eldref_bgr/mag
 	rm -f $@
 	$(MAGIC) layout/res_array.tcl </dev/null
 	test -s $@
@@ -80,15 +80,15 @@ xschem/eldref_opamp.sch: xschem/opamp.tcl xschem/typeset.tcl xschem/eldref_opamp
 xschem/eldref_bgr.sch: xschem/bgr.tcl xschem/typeset.tcl $(CELLS:%=xschem/%.sym) $(SIZING)
 	tclsh xschem/bgr.tcl
 
-netlists: $(CELLS:%=build/netlist/%.spice)
+netlists: $(CELLS:%=build/eldref_bgr/netlist/%.spice)
 
 # xschem writes the subcircuits of eldref_bgr's children into the same netlist
-build/netlist/eldref_bgr.spice: xschem/eldref_opamp.sch xschem/eldref_opamp.sym $(ARRAYS:%=xschem/%.sch) $(ARRAYS:%=xschem/%.sym)
+build/eldref_bgr/netlist/eldref_bgr.spice: xschem/eldref_opamp.sch xschem/eldref_opamp.sym $(ARRAYS:%=xschem/%.sch) $(ARRAYS:%=xschem/%.sym)
 
-build/netlist/%.spice: xschem/%.sch xschem/%.sym
-	@mkdir -p build/netlist $(HOME)/.xschem
+build/eldref_bgr/netlist/%.spice: xschem/%.sch xschem/%.sym
+	@mkdir -p build/eldref_bgr/netlist $(HOME)/.xschem
 	rm -f $@
-	$(XSCHEM) --tcl "set top_is_subckt 1" -o build/netlist -N $*.spice $<
+	$(XSCHEM) --tcl "set top_is_subckt 1" -o build/eldref_bgr/netlist -N $*.spice $<
 	grep -q '^\.subckt $* ' $@
 
 # other windows
@@ -122,17 +122,17 @@ build/%/built: views/%.sizing.yaml spec/%.yaml $(WINDOW_SOURCES)
 
 # checks and tests
 
-check-layout: build/mag/eldref_pnp_array.mag
+check-layout: build/eldref_bgr/mag/eldref_pnp_array.mag
 	$(MAGIC) checks/guard_ring.tcl </dev/null | tee build/check-layout.out
 	grep -q '^PASS guard_ring' build/check-layout.out
 
-build/mag/eldref_pnp_array.mag: build/gds/eldref_pnp_array.gds
+build/eldref_bgr/mag/eldref_pnp_array.mag: build/eldref_bgr/gds/eldref_pnp_array.gds
 
 test: all check-sizing
 	tclsh tests/all.tcl
 
 # stands in for the mismatch row, whose statistic signoff judges as mean plus and minus 3 sigma
-check-mismatch: build/netlist/eldref_bgr.spice $(OTHER_WINDOWS:%=build/%/built)
+check-mismatch: build/eldref_bgr/netlist/eldref_bgr.spice $(OTHER_WINDOWS:%=build/%/built)
 	bin/eldref mismatch $<
 	for window in $(OTHER_WINDOWS); do bin/eldref mismatch build/$$window/netlist/eldref_bgr.spice || exit 1; done
 
@@ -145,20 +145,51 @@ clean:
 # loop gain and phase margin of the schematic at every corner and supply end, outside ci
 CORNERS = tt ss ff sf fs ss_rlow sf_rlow ff_rhigh
 
-loop: build/netlist/eldref_bgr.spice
+loop: build/eldref_bgr/netlist/eldref_bgr.spice
 	@mkdir -p build
 	for corner in $(CORNERS); do \
 		signoff sim signoff/eldref_bgr.toml loop --schematic --corner $$corner --samples 0 --at vdd=1.4,1.95 \
 			| grep '^loop ' || exit 1; \
-	done | tee build/loop.txt
+	done > build/loop.txt.part
+	mv build/loop.txt.part build/loop.txt
+	cat build/loop.txt
+
+# vref at every crossing of the specification's ranges for each window, and the psrr margin of finding P1, outside ci
+crossings: build/eldref_bgr/netlist/eldref_bgr.spice $(OTHER_WINDOWS:%=build/%/built)
+	tclsh studies/crossings.tcl
 
 # studies outside ci
 
-studies: build/studies/resistor_tc.out build/studies/loop_step.out
+# Each study writes into a part file that is renamed only when it exits cleanly, so that a
+# failing study fails make instead of hiding behind tee.
+studies: build/studies/resistor_tc.out build/studies/loop_step.out build/studies/offset_startup.out build/studies/noise.out \
+	build/studies/mismatch_budget.out
 
-build/studies/loop_step.out: studies/loop_step.tcl build/netlist/eldref_bgr.spice
+build/studies/loop_step.out: studies/loop_step.tcl build/eldref_bgr/netlist/eldref_bgr.spice
 	@mkdir -p build/studies
-	tclsh studies/loop_step.tcl | tee $@
+	tclsh studies/loop_step.tcl > $@.part
+	mv $@.part $@
+	cat $@
+
+build/studies/noise.out: studies/noise.tcl build/eldref_bgr/netlist/eldref_bgr.spice tcl/eldref/ngspice.tcl
+	@mkdir -p build/studies
+	tclsh studies/noise.tcl > $@.part
+	mv $@.part $@
+	cat $@
+
+# about 18 minutes with two workers
+build/studies/mismatch_budget.out: studies/mismatch_budget.tcl build/eldref_bgr/netlist/eldref_bgr.spice $(SIZING) $(ENGINE)
+	@mkdir -p build/studies
+	tclsh studies/mismatch_budget.tcl > $@.part
+	mv $@.part $@
+	cat $@
+
+# the start-up bench at -40 C and 1.4 V with 0 mV and 3 mV either way at the opamp input, design review finding R6
+build/studies/offset_startup.out: studies/offset_startup.tcl benches/startup.tcl $(ENGINE) build/eldref_bgr/netlist/eldref_bgr.spice
+	@mkdir -p build/studies
+	tclsh studies/offset_startup.tcl > $@.part
+	mv $@.part $@
+	cat $@
 
 build/studies/models.spice:
 	@mkdir -p build/studies

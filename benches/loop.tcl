@@ -87,7 +87,7 @@ close $channel
 # deck
 # Middlebrook's double injection: vinj in series and iinj into MG, one at a time, with vsense
 # reading the current that leaves the opamp. The operating point of each run comes from a
-# power-up transient, as in the temp bench.
+# power-up transient integrated by gear, as in the temp bench.
 set deck [file join $folder loop.sp]
 set channel [open $deck w]
 puts $channel [string map [list @HEADER@ $env(SIGNOFF_HEADER) @CELLS@ $cells] {* eldref_bgr loop gain at the mirror gates
@@ -102,6 +102,7 @@ vinj mg mg_drive dc 0 ac 0
 iinj 0 mg dc 0 ac 0
 
 .control
+option method=gear
 optran 0 0 0 0.5u 100u 10u
 
 * opamp gain in the running loop, from a small offset at its INN input, with its bias

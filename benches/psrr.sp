@@ -5,7 +5,8 @@ xdut vdd 0 vref pd eldref_bgr
 cl vref 0 1p
 
 .control
-* operating point from a power-up transient, as in the temp bench
+* operating point from a power-up transient integrated by gear, as in the temp bench
+option method=gear
 optran 0 0 0 0.5u 100u 10u
 alter @vdd[acmag] = 1
 ac lin 1 1k 1k

@@ -19,8 +19,9 @@ echo "vref_pd_mv = $&vref_pd_mv"
 
 * running
 * A plain operating point can settle in the false high state, so this one comes from a power-up
-* transient with a 10 us supply ramp.
+* transient with a 10 us supply ramp, integrated by gear as in the temp bench.
 alter vpd dc = 0
+option method=gear
 optran 0 0 0 0.5u 100u 10u
 op
 let idd_ua = -i(vdd) * 1e6

@@ -96,7 +96,7 @@ proc inside {x y rect} {
 proc main {} {
     # layout and expected units
 
-    set layout [setting ELDREF_LAYOUT build/mag/eldref_pnp_array.mag]
+    set layout [setting ELDREF_LAYOUT build/eldref_bgr/mag/eldref_pnp_array.mag]
     set sizing [setting ELDREF_SIZING views/eldref_bgr.sizing.yaml]
     foreach path [list $layout $sizing] {
         if {![file readable $path]} {

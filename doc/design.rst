@@ -265,9 +265,9 @@ Cc of 2.9 pF from MG to VDD sets the dominant pole and holds the mirror gates on
 Start-up
 ~~~~~~~~
 
-The start-up compares VA with the emitter voltage EREF of the rim unit QREF of the PNP array. QREF is biased by an always-on stack MRA of six long PMOS in series, with their gates on PD, which carries tens of nanoamps. The comparator is the NMOS pair MS1 (gate VA) and MS2 (gate EREF) on a tail MST, which mirrors the always-on stack MTA of four devices through MTB. The stack MSP of eight devices pulls the sense node S up with about half the tail current. While VA lies below EREF, S stays high, and after the inverter MV1P and MV1N and the NOR gate of S1 and PD the signal KICK turns on MKM and MKC, which pull MG and CG towards VSS. Once VA rises above EREF, MS1 takes the tail current, S falls to the pair's common source and KICK falls to VSS, so MKM and MKC are off with their gates at VSS. Long devices of 0.42/2 keep their leakage into MG and CG far below the fold current. A short PD pull-up on MG leaks enough into MG at fs and 125 °C to unbalance the fold and cut the opamp's gain in the loop by tens of decibels, which is why every switch on MG, CG and VREF is long.
+The start-up compares VA with the emitter voltage EREF of the rim unit QREF of the PNP array. QREF is biased by an always-on stack MRA of sixteen long PMOS in series, with their gates on PD, which carries 10 nA at 1.4 V and 45 nA at 1.95 V (tt, 27 °C). The comparator is the NMOS pair MS1 (gate VA) and MS2 (gate EREF) on a tail MST, which mirrors the always-on stack MTA of four devices through MTB. The stack MSP of eight devices pulls the sense node S up with a small part of the tail current. While VA lies below EREF, S stays high, and after the inverter MV1P and MV1N and the NOR gate of S1 and PD the signal KICK turns on MKM and MKC, which pull MG and CG towards VSS. Once VA rises above EREF, MS1 takes the tail current, S falls to the pair's common source and KICK falls to VSS, so MKM and MKC are off with their gates at VSS. Long devices of 0.42/2 keep their leakage into MG and CG far below the fold current. A short PD pull-up on MG leaks enough into MG at fs and 125 °C to unbalance the fold and cut the opamp's gain in the loop by tens of decibels, which is why every switch on MG, CG and VREF is long.
 
-The start-up rows and the release margin of finding P7 are measured by the start-up benches of the next stage. Every bench of this stage reaches the running state from a supply ramp.
+The QREF stack follows VDD, so the release margin between the running VA and EREF is smallest at -40 °C and 1.95 V. With six devices in the stack it fell to 39.6 mV at ff_rhigh there, below the 50 mV of finding P7, and sixteen devices lower EREF by about 20 mV at every corner. The tail stack MTA has devices of 0.42/5 and the pull-up MSP keeps 0.42/20, so the tail carries eight times the pull-up current, 0.54 µA against 67 nA at tt, 27 °C and 1.8 V. That ratio speeds the comparator's release and cut the slowest start-up from 49.8 µs to 47.4 µs. Raising the pull-up by the same factor left S high at 110 °C and above, where VA is lowest and the tail device runs out of room, and the temperature sweep then found VREF at 0.79 V, so the pull-up stays weak.
 
 Power-down
 ~~~~~~~~~~
@@ -311,7 +311,7 @@ The sizes below are those of views/eldref_bgr.sizing.yaml. The engine sets the m
      - 1 µA
      - bias from NB
    * - MF1, MF2
-     - 96/8
+     - 94/8
      - 1 µA each
      - gate on the opamp output
    * - MFC1, MFC2, MNC1, MNC2
@@ -323,12 +323,12 @@ The sizes below are those of views/eldref_bgr.sizing.yaml. The engine sets the m
      - 0.5 µA
      - matching, 960 µm² each
    * - MPPC, MNPC, MPNC, MNNC
-     - 10/12, 10/4, 48/8, 10/12
+     - 10/12, 10/4, 47/8, 10/12
      - 0.5 µA
      - cascode biases PCB and NCB
    * - MRA, MTA, MSP
-     - 0.42/20 in stacks of 6, 4 and 8
-     - tens of nA
+     - 0.42/20, 0.42/5 and 0.42/20 in stacks of 16, 4 and 8
+     - 10 nA to 0.74 µA
      - always-on start-up branches
    * - CC, CO
      - 38 × 38, 49 × 49
@@ -361,13 +361,23 @@ The figures below come from ``signoff run signoff/eldref_bgr.toml`` on the commi
    * - psrr
      - ≥ 40 dB
      - 53.0
-     - 67.2
+     - 67.1
      - ss, -40 °C, 1.95 V
    * - idd
      - ≤ 25 µA
-     - 10.4
-     - 19.1
-     - sf_rlow, -40 °C, 1.4 V
+     - 12.7
+     - 19.9
+     - ss_rlow, -40 °C, 1.95 V
+   * - startup
+     - ≤ 50 µs
+     - 17.1
+     - 47.4
+     - ss, 125 °C, 1.4 V, release of PD
+   * - startup_mc
+     - ≤ 50 µs
+     - 26.7
+     - 32.9
+     - tt, 125 °C, 1.4 V, sample 36
    * - vref
      - 0.57 V to 0.63 V
      - 0.598
@@ -383,10 +393,52 @@ The figures below come from ``signoff run signoff/eldref_bgr.toml`` on the commi
      - 2.1e-5
      - 0.018
      - ss, 125 °C, 1.95 V
+   * - noise (stretch)
+     - ≤ 1 µV/√Hz
+     - 1.01
+     - 1.42
+     - sf, 27 °C, 1.4 V, missed
 
-The second window, judged by ``signoff run signoff/eldref_bgr_1v62_1v95.toml`` at its own corners and supplies, gave 21.4 to 24.3 ppm/°C, 0.07 mV to 0.42 mV of line change over 1.62 V to 1.95 V, 52.7 dB to 66.4 dB of PSRR, 12.5 µA to 19.6 µA of supply current, VREF of 0.598 V to 0.603 V, and the same power-down figures, all on the schematic.
+The second window, judged by ``signoff run signoff/eldref_bgr_1v62_1v95.toml`` at its own corners and supplies, gave 21.4 to 24.3 ppm/°C, 0.07 mV to 0.42 mV of line change over 1.62 V to 1.95 V, 52.7 dB to 66.4 dB of PSRR, 13.0 µA to 20.0 µA of supply current, start-up within 46.5 µs and 31.8 µs in the mismatch samples, VREF of 0.598 V to 0.603 V, the same power-down figures and 1.00 µV/√Hz to 1.42 µV/√Hz of noise, all on the schematic.
 
-The mismatch row is judged by signoff as the mean plus and minus three sigma of VREF against its limit of 0.025 V, which a 0.6 V reference can never meet, so it stands open with a reason that starts with 'tool:'. ``make check-mismatch`` stands in. It runs the same 40 fixed seeds of the kit's mismatch models at tt, 27 °C and 1.8 V, each VREF after a supply ramp, and gave VREF from 0.5939 V to 0.6131 V with three sigma of 14.46 mV, against signoff's own spread of the same samples of 14.47 mV. The second window's schematic gave 13.49 mV.
+The mismatch row is judged by signoff as the mean plus and minus three sigma of VREF against its limit of 0.025 V, which a 0.6 V reference can never meet, so it stands open with a reason that starts with 'tool:'. ``make check-mismatch`` stands in. It runs the same 40 fixed seeds of the kit's mismatch models at tt, 27 °C and 1.8 V, each VREF after a supply ramp, and gave VREF from 0.5939 V to 0.6131 V with three sigma of 14.47 mV. The second window's schematic gave 13.49 mV.
+
+Mismatch budget
+~~~~~~~~~~~~~~~
+
+In ``make studies``, studies/mismatch_budget.tcl builds the mismatch budget of VREF from the kit's own coefficients for the sizes in use and checks it by Monte Carlo. It reads the tt_mm terms from the kit and evaluates them for each device size. For MOS this is a threshold spread of 3.356 mV·µm/√(WL) for nfet_01v8 and 5.856 mV·µm/√(WL) for pfet_01v8. A res_high_po strip has a body term and a head term, which are about equal at 8.51 µm, and a PNP cell has a spread of IS and BF. The study compares each term with 400 single devices of that size. The operating point at tt, 27 °C and 1.8 V gives gm/Id and an offset gain R4/(ZB - ZA) of 5.90. The opamp's fold sources and NMOS mirror are referred to its input through their gm over the pair's. A branch leg whose current is high by a fraction e moves VREF by VREF times e, weighted by ZA/(ZB - ZA) for leg A, one more than that for leg B and 1 for M4.
+
+Each group is checked by the 40 seeds of the mismatch row with only that group's devices varying. The kit divides every mismatch term by the square root of the instance parameter mult, which sizes nothing else, so the study's netlist copy sets mult=1e12 on every other device. ngspice ignores mc_mm_switch on an instance line without a warning, so that switch cannot be used.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Group
+     - σ of VREF from coefficients
+     - σ of VREF from group Monte Carlo
+   * - Opamp input pair MIN1, MIN2
+     - 1.45 mV
+     - 1.28 mV
+   * - Opamp fold sources MF1, MF2
+     - 2.34 mV
+     - 2.50 mV
+   * - Opamp NMOS mirror MNM1, MNM2
+     - 0.76 mV
+     - 0.71 mV
+   * - Core mirror legs MA, MB, M4
+     - 3.08 mV
+     - 3.32 mV
+   * - Resistors
+     - 1.56 mV
+     - 1.55 mV
+   * - PNPs, cascodes, bias and start-up
+     - 0.44 mV
+     - 0.44 mV
+   * - Root sum of squares
+     - 4.50 mV
+     - 4.70 mV
+
+The budget's three sigma of 13.51 mV is 0.93 times the 14.47 mV of the 40-sample Monte Carlo, inside the 11% error of a 40-sample estimate. Each group agrees with its own Monte Carlo within about 12%. The group deviations of each seed add up to the full deviation within 0.04 mV rms, so the circuit is linear over the spread. Leg B weighs most, because its error enters both the balance of A against B and the output leg. The resistor head term carries about 44% of each strip's variance, so longer strips would cut the resistor share. All 40 samples lie between 0.5939 V and 0.6131 V.
 
 Loop
 ~~~~
@@ -405,14 +457,14 @@ The table below is the output of ``make loop`` on the committed schematic, each 
      - phase_margin_deg
    * - tt
      - 1.4 V
-     - 70.9
-     - 66.6
-     - 68.3
+     - 72.3
+     - 66.5
+     - 68.2
    * - tt
      - 1.95 V
-     - 71.4
-     - 61.2
-     - 68.6
+     - 70.6
+     - 61.4
+     - 68.3
    * - ss
      - 1.4 V
      - 73.2
@@ -420,59 +472,59 @@ The table below is the output of ``make loop`` on the committed schematic, each 
      - 65.1
    * - ss
      - 1.95 V
-     - 69.5
-     - 65.3
-     - 66.0
+     - 69.6
+     - 65.7
+     - 65.1
    * - ff
      - 1.4 V
-     - 71.9
-     - 71.8
+     - 71.1
+     - 73.8
      - 70.7
    * - ff
      - 1.95 V
      - 70.4
      - 58.7
-     - 70.8
+     - 70.7
    * - sf
      - 1.4 V
-     - 72.7
-     - 57.1
-     - 65.2
+     - 71.5
+     - 57.2
+     - 65.1
    * - sf
      - 1.95 V
-     - 68.3
+     - 69.8
      - 65.4
-     - 65.1
+     - 65.0
    * - fs
      - 1.4 V
-     - 71.0
-     - 72.8
+     - 70.6
+     - 73.7
      - 70.9
    * - fs
      - 1.95 V
-     - 69.9
+     - 69.8
      - 58.7
-     - 71.0
+     - 70.9
    * - ss_rlow
      - 1.4 V
-     - 70.7
-     - 90.2
-     - 71.0
+     - 71.4
+     - 81.5
+     - 71.2
    * - ss_rlow
      - 1.95 V
-     - 70.8
-     - 58.4
+     - 70.4
+     - 59.4
      - 71.0
    * - sf_rlow
      - 1.4 V
-     - 71.4
+     - 71.3
      - 56.8
      - 65.1
    * - sf_rlow
      - 1.95 V
-     - 70.2
-     - 66.2
-     - 65.2
+     - 70.1
+     - 66.3
+     - 64.9
    * - ff_rhigh
      - 1.4 V
      - 72.9
@@ -480,21 +532,148 @@ The table below is the output of ``make loop`` on the committed schematic, each 
      - 64.9
    * - ff_rhigh
      - 1.95 V
-     - 70.5
-     - 63.6
-     - 65.1
+     - 69.4
+     - 63.7
+     - 64.9
 
-The return ratio at MG comes out negative at DC, near -1800 at tt, because the fold sources take their gate from the opamp's own output and so give the opamp alone a negative output conductance with MG cut. The closed loop is stable by the Nyquist criterion, and the bench counts the phase margin from -180°. A second simulation bears this out. In ``make studies``, studies/loop_step.tcl steps 20 nA into MG of the running schematic, and MG settles with 0.31% overshoot at tt, 27 °C and 1.8 V, 3.51% at sf, -40 °C and 1.4 V and none at fs, 125 °C and 1.4 V, as the 65° to 71° of margin lead one to expect.
+The return ratio at MG is very large at DC and its sign follows the corner. At each corner's own supply it is -1849 at tt and negative at ff, fs and ss_rlow, and +777 at ss and positive at sf, sf_rlow and ff_rhigh (``signoff sim`` of the loop bench). The fold sources take their gate from the opamp's own output, which leaves the opamp alone with MG cut an output conductance near zero whose sign moves with the process. The bench unwraps the phase from its low-frequency end and counts the margin from 0° or -180°, whichever the loop starts at. No Nyquist plot was run, and a step response stands in as a second simulation. In ``make studies``, studies/loop_step.tcl steps 20 nA into MG of the running schematic, and MG settles with 0.51% overshoot at tt, 27 °C and 1.8 V, 4.13% at sf, -40 °C and 1.4 V and none at fs, 125 °C and 1.4 V, as the 65° to 71° of margin lead one to expect.
+
+Start-up benches
+~~~~~~~~~~~~~~~~
+
+The start-up bench, benches/startup.tcl, is a command bench of signoff. For each corner and point it writes one deck that runs one 200 µs transient for each initial state of the list below, each with the supply ramped from 0 V in 10 µs. A state holds its nodes of eldref_bgr through a conductance of 10 mS from the start of the ramp to its end, so the block meets the full supply in that state, and a held level of VDD follows the ramp. The bench reads each state's VREF with the settling measurement of tcl/eldref/settle.tcl and prints settle_us and vref_peak_v for every state, and release_margin_mv, the running VA minus EREF at the end of the ramp state.
+
+.. list-table::
+   :header-rows: 1
+
+   * - State
+     - Held until the end of the ramp
+   * - ramp
+     - nothing, every node starts at VSS
+   * - internal_vdd
+     - MG, CG, NB, VA, VB, VREF, EREF, S, S1, KICK, CS and TB at VDD
+   * - output_high
+     - MG, the opamp's output, at VDD
+   * - output_low
+     - MG at VSS
+   * - zero_current
+     - MG and CG at VDD, NB, VA, VB and VREF at VSS
+   * - false_low
+     - VA and VB at 0.16 V, VREF at 0.08 V
+   * - false_mid
+     - VA at 0.59 V, VREF at 0.3 V
+   * - high
+     - VB and VREF at VDD
+   * - pd_release
+     - PD at VDD until 20 µs, 10 µs after the ramp
+
+settle_us counts from the start of the ramp to the last entry of VREF into the band of 1% around its value at the end of the transient. A state whose VREF ends outside 0.57 V to 0.63 V prints 1000 µs, which no row accepts, because a false state can settle quickly at a wrong level (second review, case S1). The startup_mc bench runs the ramp state alone with the window 0.55 V to 0.65 V, in the 40 fixed-seed mismatch samples of its row.
+
+tests/settle.test drives the measurement with PWL decks through ngspice. Waveforms that enter the band at 49.9 µs and 50.1 µs give 49.9 µs and 50.1 µs, one that settles at 0.075 V gives 1000 µs, and one that leaves the band and enters again counts from the last entry. A missing vector, a garbled number, a missing file and a window edge that is not a number are refused. On the ramp state of the core at tt, 27 °C and 1.8 V the measurement gives 28.092 µs against 28.093 µs from ngspice's own meas on the same transient.
+
+One ramp transient of the schematic core takes about 1.8 s in ngspice, and one deck of all nine states about 12 s. The figures below come from ``signoff sim signoff/eldref_bgr.toml startup --schematic`` and the same run of the second window's configuration, every state at every corner and point of the row.
+
+.. list-table::
+   :header-rows: 1
+
+   * - State
+     - Slowest settle_us, default window
+     - Slowest settle_us, 1.62 V to 1.95 V
+   * - ramp
+     - 35.8 (ss, 125 °C, 1.4 V)
+     - 34.7 (ss, 125 °C, 1.62 V)
+   * - internal_vdd
+     - 34.5 (ss, 125 °C, 1.95 V)
+     - 34.9 (ff_rhigh, 125 °C, 1.95 V)
+   * - output_high
+     - 35.8 (ss, 125 °C, 1.4 V)
+     - 34.6 (ss, 125 °C, 1.62 V)
+   * - output_low
+     - 33.9 (sf, -40 °C, 1.4 V)
+     - 33.2 (ss, 125 °C, 1.62 V)
+   * - zero_current
+     - 35.8 (ss, 125 °C, 1.4 V)
+     - 34.6 (ss, 125 °C, 1.62 V)
+   * - false_low
+     - 36.0 (ss, 125 °C, 1.4 V)
+     - 34.8 (ss, 125 °C, 1.62 V)
+   * - false_mid
+     - 36.0 (ss, 125 °C, 1.4 V)
+     - 34.7 (ss, 125 °C, 1.62 V)
+   * - high
+     - 35.8 (ss, 125 °C, 1.4 V)
+     - 34.7 (ss, 125 °C, 1.62 V)
+   * - pd_release
+     - 47.4 (ss, 125 °C, 1.4 V)
+     - 46.5 (ss, 125 °C, 1.62 V)
+
+Every state ends between 0.57 V and 0.63 V at every corner of both windows, so the start-up leaves the zero-current state, both false operating points and the high state without a release on the high side. The PD release is the slowest state, because it starts 10 µs after the ramp, and leaves 2.6 µs to the row at ss, 125 °C and 1.4 V. VREF overshoots to between 1.16 V and 1.96 V while the start-up acts, and vref_peak_v is resolved only to the bench's time step of 0.1 µs, so the datasheet should quote the largest value with that margin. The release margin is 59.8 mV at worst, at ff_rhigh, -40 °C and 1.95 V, and 187.5 mV at best. In the 40 mismatch samples at tt and 1.4 V, startup_mc gives 26.7 µs to 32.9 µs, with every sample ending inside 0.55 V to 0.65 V and a release margin of 98 mV to 176.7 mV.
+
+A study outside the rows repeats the start-up bench with a voltage source in series with the opamp's INN input at -40 °C and 1.4 V. In ``make studies``, studies/offset_startup.tcl runs every initial state at tt, ss, ff, sf and fs with 0 mV, +3 mV and -3 mV. Every state ends with VREF between 0.5806 V and 0.6176 V, the slowest after 45.0 µs (sf, +3 mV, release of PD). The offset moves VREF by +17.51 mV and -17.69 mV at every process, in line with the offset gain of 5.86, and moves the release margin of the ramp by less than 2 mV, leaving at least 93.1 mV (design review finding R6). The kit's library sections carry nominal passives, so the study does not cover the corners with low or high resistors, and it runs at 1.4 V only.
+
+Noise
+~~~~~
+
+The noise bench, benches/noise.sp, prints vn_1k_uv, the noise density of VREF at 1 kHz, from a noise analysis about the running state. Its operating point comes from a power-up transient integrated by gear, as in the temp bench, because the noise analysis takes the flicker and shot noise of each PNP from its base current at that point. The bench prints no figure unless VREF at that operating point lies between 0.57 V and 0.63 V and the density is a positive number. The stretch row of 1 µV/√Hz is missed at every corner of both windows, with 1.12 µV/√Hz at tt and 1.42 µV/√Hz at sf, 27 °C and 1.4 V (``signoff sim`` of the noise bench on the schematic).
+
+In ``make studies``, studies/noise.tcl repeats the analysis at tt, 27 °C and 1.8 V and lists each group of devices with its density at VREF, its share of the noise power and the flicker part of that share.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Group
+     - µV/√Hz at VREF
+     - Share of power
+     - Flicker part
+   * - PNPs, Q1 and the Q8 bank
+     - 0.725
+     - 41.7%
+     - 98%
+   * - Opamp input pair MIN1, MIN2
+     - 0.548
+     - 23.8%
+     - 60%
+   * - NMOS mirror MNM1, MNM2
+     - 0.394
+     - 12.3%
+     - 35%
+   * - Core mirror legs
+     - 0.377
+     - 11.3%
+     - 52%
+   * - Fold sources MF1, MF2
+     - 0.336
+     - 9.0%
+     - 37%
+   * - Resistors
+     - 0.151
+     - 1.8%
+     - 0%
+   * - Total
+     - 1.122
+     - 100%
+     -
+
+The sum of the contributions equals the total within 0.1%. Two figures were checked by a second method. The thermal noise of R4 is 54.12 nV/√Hz against √(4kTR4) of 54.14 nV/√Hz. MIN1 alone at its operating point gives 65.7 nV/√Hz at its gate, which the offset gain of 5.91 at 1 kHz carries to 0.389 µV/√Hz at VREF, against 0.387 µV/√Hz in the study. The whole opamp gives about 128 nV/√Hz at its input, against 364 nV/√Hz for the plan's first split (design review finding R13).
+
+Larger input devices alone cannot meet the row, because the pair works in weak inversion and its thermal noise is set by its current. A pair of 384/8.4, nine times the area, gives 1.046 µV/√Hz at tt. Twice the tail current (MT of 40/4), fold sources of 141/8 that keep the fold cascodes at their present current and a pair of 256/2.8 give 0.96 µV/√Hz at tt and keep the tail headroom at fs, 125 °C and 1.4 V, at the cost of about 1 µA of supply current and a phase margin of 48.8° at worst. That split was tried on a copy of the netlist only, and start-up, tc, line and mismatch were not run on it. The PNPs alone give 1.14 µV/√Hz at sf, 27 °C and 1.4 V, so the row at sf and sf_rlow needs a lower noise gain, such as a larger emitter ratio.
+
+Crossings
+~~~~~~~~~
+
+In ``make crossings``, studies/crossings.tcl runs the dc bench at each of the 40 crossings that the specification allows for a window, the five processes at both temperature ends and both supply ends with resistors and capacitors both low or both high. It writes a configuration of those crossings for each window under build/crossings, runs ``signoff sim`` on it and writes the table build/crossings/table.txt, and it fails when a crossing gives no figure or a VREF outside 0.57 V to 0.63 V. VREF stays between 0.5981 V and 0.6008 V on the default window and between 0.5982 V and 0.6008 V on the second, with its lowest value at sf, -40 °C and the low supply end and its highest at ss, -40 °C and 1.95 V. No crossing needed a corner of its own. At sf, -40 °C and 1.35 V with nominal passives, 50 mV below the default window, the psrr bench gives 46.2 dB, 6.2 dB above the design margin of finding P1, against 55.9 dB at 1.4 V.
 
 Comparisons
 ~~~~~~~~~~~
 
 tests/core.test compares two figures that signoff does not simulate again with the engine's sizing. VREF of the schematic at tt, 27 °C and 1.8 V is 0.60200 V against 0.60183 V from the Banba equation with the fitted VF, the simulated ΔVF and the sized resistors. A step of ±1 mV in series with the opamp's INN input moves VREF by 5.87 mV per mV against the engine's offset gain R4/(ZB - ZA) of 5.86 (design review finding R11).
 
+Every bench that needs the running state finds it with a power-up transient of ngspice, integrated by gear. A trapezoidal transient can end away from a DC solution. At ff, -40 °C and 1.95 V the supply bench read 21.09 µA after it, against 19.70 µA with gear and from a Newton solve seeded with the transient's node voltages. Each point of the line bench costs a whole transient, so the bench takes twelve points across the window. At all 24 corners and temperatures of the default window the twelve points gave the same dvref_mv as a sweep in steps of 10 mV within 0.1 µV.
+
 Supply windows
 --------------
 
-Every window in spec/ is sized, typed out, drawn and netlisted by ``make``. The default window uses the committed schematics in xschem/ and builds into build/gds and build/netlist. Any other window NAME builds under build/NAME/ from views/NAME.sizing.yaml. The schematic scripts write its schematics into build/NAME/xschem beside copies of the project's symbols, because xschem takes a child's schematic from beside its symbol, and xschem netlists them with that folder first on the library path. The layout generators take the window's sizing and build folder from ELDREF_SIZING and ELDREF_BUILD.
+Every window in spec/ is sized, typed out, drawn and netlisted by ``make``, each under build/NAME/ from views/NAME.sizing.yaml. The default window, eldref_bgr, is drawn from the committed schematics in xschem/. For any other window the schematic scripts write the schematics into build/NAME/xschem beside copies of the project's symbols, because xschem takes a child's schematic from beside its symbol, and xschem netlists them with that folder first on the library path. The layout generators take the window's sizing and build folder from ELDREF_SIZING and ELDREF_BUILD.
 
 ``bin/eldref window SPEC`` writes the window's line and temp benches into build/NAME/benches, with the supply and temperature ends of its specification in place of the default window's, and its sign-off configuration into build/NAME/NAME.toml. For a window whose limits are locked in signoff/, the configuration includes them, and signoff/NAME.toml is a committed copy of it that signoff's rebuilt check holds equal. For any other window ``bin/eldref limits SPEC`` writes the limits file from the default rows with the window's ends, with the tt corner and the middle supply of row tc at 1.8 V clamped into the window (design review finding V6), and never into signoff/.
 
@@ -594,12 +773,12 @@ Strips stand at a pitch of 1.17 µm, the strip width plus the poly resistor spac
 Schematics
 ----------
 
-The xschem schematics of both arrays, the opamp and the core are typed out from the sizing file by xschem/pnp_array.tcl, xschem/res_array.tcl, xschem/opamp.tcl and xschem/bgr.tcl, which are committed beside their output. The last two place a label on every pin, at the position that xschem/typeset.tcl reads from the symbol, and take the sizes of every device from the sizing's devices, opamp and stacks sections. Each array unit is its own instance of the kit's symbol, and the dummies are drawn too. The make rules netlist them with xschem into build/netlist, where signoff matches the layouts against them. CI writes every schematic again and stops if one differs from the committed file.
+The xschem schematics of both arrays, the opamp and the core are typed out from the sizing file by xschem/pnp_array.tcl, xschem/res_array.tcl, xschem/opamp.tcl and xschem/bgr.tcl, which are committed beside their output. The last two place a label on every pin, at the position that xschem/typeset.tcl reads from the symbol, and take the sizes of every device from the sizing's devices, opamp and stacks sections. Each array unit is its own instance of the kit's symbol, and the dummies are drawn too. The make rules netlist them with xschem into build/eldref_bgr/netlist, where signoff matches the layouts against them. CI writes every schematic again and stops if one differs from the committed file.
 
 Layout check
 ------------
 
-``make check-layout`` runs checks/guard_ring.tcl in Magic on build/mag/eldref_pnp_array.mag. The check finds the units by their instance names and fails in any of these cases.
+``make check-layout`` runs checks/guard_ring.tcl in Magic on build/eldref_bgr/mag/eldref_pnp_array.mag. The check finds the units by their instance names and fails in any of these cases.
 
 - The cell holds another number of units than the sizing file asks for.
 - The centroid of the Q8 units lies more than one grid step (0.005 µm) from Q1 in x or in y.
@@ -612,9 +791,6 @@ Rules for parts not built yet
 -----------------------------
 
 These rules come from the second review of the plan and bind the parts when they are built.
-
-Start-up benches
-   The startup and startup_mc benches run the transient to 200 µs. Each prints a settle_us that fails its row unless VREF ends the transient between 0.57 V and 0.63 V, or between 0.55 V and 0.65 V in a mismatch sample, so that a false state can never pass on its settling time alone.
 
 Bias distributor
    A PTAT output is built on res_high_po. The rise of its simulated R(T), 28.78 kΩ to 30.53 kΩ for a 60 µm strip between 27 °C and 125 °C in ``make studies``, would make a plain ΔVF/R current 5.7% low at 125 °C, so a current copied from the constant cell corrects it ahead of the output mirror. xhigh_po sets no output current, because ngspice applies no temperature coefficient to it.

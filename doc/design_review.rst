@@ -21,7 +21,7 @@ First review
      - At tt and 27 °C the mirror gates move 0.55 V over the supply window. An opamp with a plain NMOS mirror load gives 45 to 50 dB, so VREF moves 8.7 mV and PSRR at 1 kHz is 30 to 36 dB.
      - serious
      - Folded cascode with a low-voltage cascoded NMOS mirror, at least 66 dB at every corner, output reaching 0.16 V at sf, -40 °C and 1.4 V.
-     - Rows line and psrr at every corner and every point of their ``at`` lists in ``signoff run``, met on the schematic with 0.57 mV and 53.0 dB at worst. The loop bench prints the opamp's gain in the loop, 68.3 dB to 73.2 dB over every corner and supply end in ``make loop``. At sf, -40 °C and 1.4 V the psrr row gives 55.0 dB, 15.0 dB above the limit, and 55.0 dB at the crossing sf_rlow. The crossing study outside CI is the next stage's.
+     - Rows line and psrr at every corner and every point of their ``at`` lists in ``signoff run``, met on the schematic with 0.57 mV and 53.0 dB at worst. The loop bench prints the opamp's gain in the loop, 69.4 dB to 73.2 dB over every corner and supply end in ``make loop``. In ``make crossings`` VREF stays between 0.598 V and 0.601 V at all 40 crossings of process, temperature end, supply end and passives of each window, and the psrr bench gives 46.2 dB at sf, -40 °C and 1.35 V.
    * - R2
      - With R3 of 4 units one unit of R2 moves the slope by 22 µV/K, so a null on rounded counts never reaches 1 µV/K and the loop errs after 8 passes.
      - serious
@@ -36,17 +36,17 @@ First review
      - With xhigh_po strips, 150 µm² mirrors and small fold loads the untrimmed 3σ of VREF is about 42 mV against the 25 mV row.
      - serious
      - Budget from the kit's mismatch coefficients with an offset gain of 5.8, res_high_po, 720 µm² mirrors and opamp loads of 400 µm² or more.
-     - Stage 1 places Q1 and Q8 in common centroid, checked by guard_ring-3.2 to 3.4, and interdigitates the resistors. The schematic gives three sigma of 14.5 mV over the row's 40 seeds in ``make check-mismatch``, which stands in for the row while signoff judges its statistic as mean plus and minus three sigma. Stage 6 adds the 500-sample run.
+     - Stage 1 places Q1 and Q8 in common centroid, checked by guard_ring-3.2 to 3.4, and interdigitates the resistors. The schematic gives three sigma of 14.47 mV over the row's 40 seeds in ``make check-mismatch``, which stands in for the row while signoff judges its statistic as mean plus and minus three sigma. In ``make studies``, studies/mismatch_budget.tcl builds the budget from the kit's coefficients for the sizes in use, 13.51 mV of three sigma, and checks each group by a Monte Carlo of that group alone. Stage 6 adds the 500-sample run.
    * - R5
      - A sense stage fed from the core current is dead in the zero-current state, so the start-up device never turns on.
      - serious
      - An always-on long PMOS of a few tens of nanoamps pulls the sense node up, and PD turns it off.
-     - Stage 3. Row startup with every initial state, at every corner.
+     - Row startup, whose bench holds the zero-current state and eight other initial states at every corner and point of both windows. Every state ends inside 0.57 V to 0.63 V, the slowest after 47.4 µs on the schematic.
    * - R6
      - At tt, -40 °C and 1.8 V with 1 mV of opamp offset, a fixed trip near 0.3 V lets go before the PNPs conduct, and VREF stays near 0.15 V.
      - serious
      - The release level is the VEB of one rim PNP at about 10 nA.
-     - Stage 1 places the rim reference unit QREF with its own port. Stage 3 adds row startup_mc and the offset study.
+     - Row startup_mc runs the ramp in the row's 40 mismatch samples at -40 °C and 125 °C, with every sample inside 0.55 V to 0.65 V. In ``make studies``, studies/offset_startup.tcl runs every start-up state at -40 °C and 1.4 V with 0 mV and ±3 mV at the opamp's input at all five processes, and every state ends between 0.5806 V and 0.6176 V.
    * - R7
      - A window of 1.62 to 1.98 V puts 1.98 V across 1.8 V devices in power-down.
      - serious
@@ -81,7 +81,7 @@ First review
      - The first opamp split gives 364 nV/√Hz at the input, about 2.1 µV/√Hz at VREF.
      - minor
      - Input current equal to fold current, large loads, then recompute.
-     - Stage 3. Stretch row noise.
+     - Stretch row noise, printed by the noise bench at every corner and missed with 1.12 µV/√Hz at tt and 1.42 µV/√Hz at sf. In ``make studies``, studies/noise.tcl gives about 128 nV/√Hz at the opamp's input and lists the contributors, led by the PNPs' flicker noise.
    * - R14
      - The kit's sf section has the slow PMOS, against its header.
      - minor
@@ -106,7 +106,7 @@ Each case below was found by reading the plan. A case that holds for the plan st
      - A mismatch sample that starts into the false state near 0.15 V settles at about 0.075 V, and a settle time measured against the transient's own end value passes rows startup and startup_mc. The dc bench finds the right state without any start-up, so rows vref and mismatch do not catch it.
      - yes, by reading the bench table
      - The start-up benches print a failing settle_us unless VREF ends the transient between 0.57 V and 0.63 V, or between 0.55 V and 0.65 V in a mismatch sample. The transient runs to 200 µs.
-     - Stage 3, with a planted false state. Pending row eldref_bgr:spec:startup.
+     - Test settle-1.3 plants a waveform that settles at 0.075 V within 1 µs and gets 1000 µs. Rows startup and startup_mc print settle_us for every state and sample through the same measurement.
    * - S2
      - A PTAT output of ΔVF/R in res_high_po is 5.7% low at 125 °C, because the strip rises from 28.78 kΩ to 30.53 kΩ. In xhigh_po it passes ptat_lin in simulation whatever the coefficient on silicon.
      - yes, ``make studies`` gives 28784 Ω and 30528 Ω
@@ -117,6 +117,76 @@ Each case below was found by reading the plan. A case that holds for the plan st
      - yes, by reading the plan
      - Each further window gets a sign-off configuration with the same limits, whose corners and bench supplies come from its specification, and its block goes through layout and signoff. The locked files stay unchanged.
      - signoff/eldref_bgr_1v62_1v95.toml, written by ``bin/eldref window``, includes the locked limits, and its line and temp benches take their ends from the window's specification. CI runs ``signoff run`` on it beside the default window. Test window-* holds the tool's limits for 1.62 V to 1.95 V equal to the locked file, row by row and corner by corner.
+
+Feasibility probe
+-----------------
+
+The probe built the plan's core once at transistor level before the design. P2 and P4 changed the plan and need no test of their own.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - P1
+     - At sf and -40 °C the one-stage opamp gives 63.5 dB, and PSRR falls to 34.5 dB at 1.35 V.
+     - serious
+     - Longer NMOS mirror devices and cascodes at the same area, and a design target of 40 dB PSRR down to 1.35 V at that corner.
+     - ``make loop`` gives 69.4 dB to 73.2 dB of opamp gain in the loop. ``make crossings`` runs the psrr bench at sf, -40 °C and 1.35 V and gives 46.2 dB.
+   * - P2
+     - A Miller second stage referred to VSS gives 111 dB of gain but 31.8 dB of PSRR, because above its pole it holds the mirror gates to VSS.
+     - serious
+     - The fallback is removed from the plan. More gain comes from headroom at the same area.
+     - A change of the plan with no test of its own. eldref_opamp is one folded-cascode stage.
+   * - P3
+     - Without start-up the DC solver finds the branch nodes at 0.15 V to 0.18 V with VREF near 0.08 V, and at sf, -40 °C and 1.4 V VA at 0.59 V with VREF at 0.295 V.
+     - serious
+     - Both points are states of the start-up bench.
+     - States false_low and false_mid of the start-up bench at every corner and point of both windows, each ending inside 0.57 V to 0.63 V within 36.0 µs.
+   * - P4
+     - A first-order null leaves 23.9 ppm/°C at tt and up to 26.6 ppm/°C at other corners.
+     - minor
+     - None for the row. Curvature correction is a later step, never a narrower temperature range.
+     - A change of the plan with no test of its own. Row tc gives 21.5 ppm/°C to 24.9 ppm/°C on the schematic.
+   * - P5
+     - The worst crossing, sf with low passives at -40 °C and 1.4 V, is no sign-off corner.
+     - serious
+     - Corner sf_rlow is added to both locked limits files.
+     - Every row at corner sf_rlow in ``signoff run`` of both windows.
+   * - P6
+     - A start-up that pulls down only the mirror gates leaves the cascode bias in its own zero state, and the ramp, zero and held-high states fail at five of six corners.
+     - serious
+     - The start-up pulls CG down as well as MG.
+     - MKC pulls CG down beside MKM on MG. Row startup with every state at every corner of both windows.
+   * - P7
+     - A QREF bias from gate-at-VSS PMOS stacks rises 6.6 times from 1.4 V to 1.95 V and leaves 56 mV of release margin at sf, -40 °C and 1.95 V.
+     - serious
+     - At least 50 mV at every corner and supply, above the VA of every false state.
+     - The start-up bench prints release_margin_mv at every corner and point. With a QREF stack of six devices it gave 39.6 mV at ff_rhigh, -40 °C and 1.95 V, and the stack of sixteen gives 59.8 mV there at worst. The release level stays above both false states, which the start-up leaves.
+   * - P8
+     - The comparator needs a third always-on branch, the branches draw up to 560 nA, and VREF overshoots to 1.33 V to 1.95 V while the start-up acts.
+     - minor
+     - Count the branches in idd, turn them off with PD, and print vref_peak_v.
+     - Rows idd and pd_idd include the always-on stacks. The start-up bench prints vref_peak_v for every state, 1.96 V at most.
+   * - P9
+     - 40 samples of the probe core give 3σ = 20.9 mV against a budget of 16 mV, because the fold sources and the pair were small.
+     - serious
+     - Twice the area in four groups.
+     - The sizes start from twice the probe's area: mirror legs of 240/6, fold sources of 94/8, an input pair of 128/2.8 and an NMOS mirror of 80/12. ``make check-mismatch`` gives three sigma of 14.47 mV, and studies/mismatch_budget.tcl gives 4.50 mV of σ from the kit's coefficients against 4.70 mV from group Monte Carlo runs, with the mirror legs and the fold sources the largest groups.
+   * - P10
+     - An operating point of the resized core lands with VB at 1.76 V and VREF at 1.79 V in 13 of 40 mismatch samples.
+     - serious
+     - The high state is a state of the start-up bench, and the dc bench starts from a supply ramp.
+     - State high of the start-up bench, which holds VB and VREF at VDD, ends inside 0.57 V to 0.63 V at every corner of both windows, so no release on the high side is needed. Row startup_mc runs the ramp in 40 samples.
+   * - P11
+     - The probe core gives 1.43 µV/√Hz at 1 kHz, mostly flicker of the input pair and the PNPs.
+     - minor
+     - None for the binding rows. The stretch row stays printed as missed.
+     - The noise bench prints vn_1k_uv at every corner, 1.12 µV/√Hz at tt and 1.42 µV/√Hz at sf, and the stretch row stays printed as missed. studies/noise.tcl finds that twice the tail current with a pair of 256/2.8 would give 0.96 µV/√Hz at tt, while the PNPs alone give 1.14 µV/√Hz at sf.
 
 Later reviews
 -------------
@@ -135,11 +205,26 @@ Later reviews
      - serious
      - One odd count keeps the centre strip, and the odd units of the others take mirrored positions beside it, R2a against R2b first.
      - Tests res_array-* with 79, 79, 8, 39 and with every count odd, each resistor's centroid offset printed against one pitch over its count.
+   * - V1
+     - Operating-point benches can land in the high state, which gives a 3σ of 1.69 V over 40 samples and about 12 000 ppm/°C at one temperature point.
+     - serious
+     - The dc bench starts from the settled state of a supply ramp and the temp bench from the point before. The start-up bench holds the high state at every corner.
+     - benches/dc.sp reads VREF at the end of a 150 µs transient from a 10 µs ramp. ngspice solves each point of a temperature sweep afresh, so benches/temp.sp finds every point by a power-up transient. ``make check-mismatch`` reports every sample, and all 40 lie inside 0.55 V to 0.65 V. State high of the start-up bench leaves the high state at every corner of both windows.
+   * - V2
+     - A full-size bias leg breaks the supply current row at ss with low passives, -40 °C and 1.95 V, 24.8 µA to 25.2 µA against 25 µA.
+     - serious
+     - The bias leg is a narrow device of about 1 µA outside the matched group.
+     - ML of 71/6 carries about 1 µA. Row idd, with the always-on start-up stacks counted, gives 19.9 µA at worst on the schematic, at ss_rlow, -40 °C and 1.95 V, the failing case of this finding, and 20.0 µA in the second window.
    * - V3
      - Two windows at 30 minutes each and the faults overrun CI.
      - serious
      - The named faults are planted in the default window only, every state of a corner runs in one deck, and each window's run is timed.
      - .ci/run prints each check's time from report.json for both windows, and the README gives the time of a whole run on 2 cores.
+   * - V5
+     - A mirror of 170/8.5 keeps the gate at 0.177 V, and 226/6.4 was never simulated.
+     - minor
+     - The sizing meets both rules, and the Monte Carlo and the 1.35 V PSRR run are repeated on the chosen size.
+     - The engine chose 240/6, with the gate at 0.213 V at sf and -40 °C and 1440 µm² a device. On that size ``make check-mismatch`` gives 3σ = 14.47 mV over 40 samples, the mirror legs 3.08 mV of σ in the budget study, and ``make crossings`` gives 46.2 dB of PSRR at sf, -40 °C and 1.35 V.
    * - V6
      - Tool-written limits keep 1.8 V, so a window of 1.85 V to 1.95 V would be judged below its low end.
      - minor

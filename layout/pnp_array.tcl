@@ -54,7 +54,7 @@ proc port_label {name index layer x1 y1 x2 y2} {
 # sizing
 
 set sizing [setting ELDREF_SIZING views/eldref_bgr.sizing.yaml]
-set output [setting ELDREF_BUILD build]
+set output [setting ELDREF_BUILD build/eldref_bgr]
 if {[catch {yaml::yaml2dict -file $sizing} spec]} {
     stop "$sizing is not readable as YAML"
 }

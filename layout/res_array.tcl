@@ -19,7 +19,7 @@ proc setting {name default} {
 # sizing and output
 
 set sizing_file [setting ELDREF_SIZING views/eldref_bgr.sizing.yaml]
-set output [setting ELDREF_BUILD build]
+set output [setting ELDREF_BUILD build/eldref_bgr]
 if {[catch {yaml::yaml2dict -file $sizing_file} sizing]} {
     fail "$sizing_file is not readable as YAML"
 }

@@ -7,11 +7,11 @@ set folder build/studies/loop_step
 file mkdir $folder
 
 # a current source into MG, in a copy of the schematic netlist
-set channel [open build/netlist/eldref_bgr.spice r]
+set channel [open build/eldref_bgr/netlist/eldref_bgr.spice r]
 set text [read $channel]
 close $channel
 if {[regsub -line -nocase {^(\.subckt eldref_bgr .*)$} $text "\\1\nIINJ VSS MG DC 0" text] != 1} {
-    error "build/netlist/eldref_bgr.spice holds no eldref_bgr"
+    error "build/eldref_bgr/netlist/eldref_bgr.spice holds no eldref_bgr"
 }
 set channel [open $folder/eldref_bgr_step.spice w]
 puts $channel $text

@@ -11,7 +11,7 @@ set work build/test/core
 file delete -force $work
 file mkdir $work
 set sizing [yaml::yaml2dict -file views/eldref_bgr.sizing.yaml]
-set netlist build/netlist/eldref_bgr.spice
+set netlist build/eldref_bgr/netlist/eldref_bgr.spice
 
 proc near {value expected tolerance} {
     expr {abs($value - $expected) <= $tolerance * abs($expected)}

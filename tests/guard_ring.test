@@ -4,7 +4,7 @@ namespace import ::tcltest::*
 set root [file dirname [file dirname [file normalize [info script]]]]
 cd $root
 set magicrc $env(PDK_ROOT)/$env(PDK)/libs.tech/magic/$env(PDK).magicrc
-set built build/mag/eldref_pnp_array.mag
+set built build/eldref_bgr/mag/eldref_pnp_array.mag
 set work build/test/guard_ring
 file delete -force $work
 file mkdir $work
@@ -44,7 +44,7 @@ proc mutant {name mutation} {
 # the generator writes under build/ of the folder it runs in, once for each folder of this run
 proc array_for {name sizing} {
     set folder $::work/$name
-    set layout $folder/build/mag/eldref_pnp_array.mag
+    set layout $folder/build/eldref_bgr/mag/eldref_pnp_array.mag
     if {[file exists $layout]} {
         return $layout
     }

@@ -139,7 +139,7 @@ test null-5.1 {box value of the committed sizing against the temp bench at tt an
     set bench [lrange [split [read $channel] \n] 1 end]
     close $channel
     set deck [join [concat [list "* temp bench at tt" ".lib [eldref::ngspice::library] tt" \
-        ".include [file normalize build/netlist/eldref_bgr.spice]" ".param vdd=1.8"] $bench] \n]
+        ".include [file normalize build/eldref_bgr/netlist/eldref_bgr.spice]" ".param vdd=1.8"] $bench] \n]
     set logs [eldref::ngspice::run_all $work [dict create temp $deck]]
     set bench_tc [dict get [eldref::ngspice::figures [dict get $logs temp] tc_ppm] tc_ppm]
     set engine_tc [dict get $sizing null box_ppm_per_c]

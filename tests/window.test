@@ -309,4 +309,32 @@ test window-6.10 {limits without a spec prints the usage with status 2} -body {
     list $status [string match "*bin/eldref limits SPEC \\\[-o FILE\\\]*" $message]
 } -result {2 1}
 
+# line and temp benches of a window
+
+proc sweep {path pattern} {
+    regexp -line -inline "^dc $pattern .*\$" [slurp $path]
+}
+
+test window-7.1 {the second window's line bench sweeps its own ends in twelve points} -body {
+    eldref::window::benches [eldref::spec::read spec/eldref_bgr_1v62_1v95.yaml] benches $work/benches
+    sweep $work/benches/line.sp vdd
+} -result {{dc vdd 1.62 1.95 0.03}}
+
+test window-7.2 {the temp bench of a window of 0 to 100 C sweeps and divides by its own range} -body {
+    set spec [dict merge [eldref::spec::read spec/eldref_bgr.yaml] {temp_min 0.0 temp_max 100.0}]
+    eldref::window::benches $spec benches $work/benches_0_100
+    set text [slurp $work/benches_0_100/temp.sp]
+    list [sweep $work/benches_0_100/temp.sp temp] [string match "*/ 100 *" $text] [string match "*/ 165 *" $text]
+} -result {{{dc temp 0 100 5}} 1 0}
+
+test window-7.3 {a line template without the default sweep is refused by its path} -body {
+    file mkdir $work/garbled
+    set text [slurp benches/line.sp]
+    set channel [open $work/garbled/line.sp w]
+    puts -nonewline $channel [string map {{dc vdd 1.4 1.95 0.05} {dc vdd 1.4 1.95 0.01}} $text]
+    close $channel
+    file copy -force benches/temp.sp $work/garbled/temp.sp
+    eldref::window::benches [eldref::spec::read spec/eldref_bgr_1v62_1v95.yaml] $work/garbled $work/garbled_out
+} -returnCodes error -match glob -result {*garbled/line.sp holds no 'dc vdd 1.4 1.95 0.05'*}
+
 cleanupTests

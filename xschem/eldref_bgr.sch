@@ -327,58 +327,178 @@ mult=1
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 60 1650 0 1 {name=l108 lab=EREF}
+C {devices/lab_pin.sym} 60 1650 0 1 {name=l108 lab=mra6}
 C {devices/lab_pin.sym} 20 1620 0 0 {name=l109 lab=PD}
 C {devices/lab_pin.sym} 60 1590 0 1 {name=l110 lab=mra5}
 C {devices/lab_pin.sym} 60 1620 0 1 {name=l111 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 40 1720 0 0 {name=MRA6
+W=0.42
+L=20
+nf=1
+mult=1
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 60 1750 0 1 {name=l112 lab=mra7}
+C {devices/lab_pin.sym} 20 1720 0 0 {name=l113 lab=PD}
+C {devices/lab_pin.sym} 60 1690 0 1 {name=l114 lab=mra6}
+C {devices/lab_pin.sym} 60 1720 0 1 {name=l115 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 40 1820 0 0 {name=MRA7
+W=0.42
+L=20
+nf=1
+mult=1
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 60 1850 0 1 {name=l116 lab=mra8}
+C {devices/lab_pin.sym} 20 1820 0 0 {name=l117 lab=PD}
+C {devices/lab_pin.sym} 60 1790 0 1 {name=l118 lab=mra7}
+C {devices/lab_pin.sym} 60 1820 0 1 {name=l119 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 40 1920 0 0 {name=MRA8
+W=0.42
+L=20
+nf=1
+mult=1
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 60 1950 0 1 {name=l120 lab=mra9}
+C {devices/lab_pin.sym} 20 1920 0 0 {name=l121 lab=PD}
+C {devices/lab_pin.sym} 60 1890 0 1 {name=l122 lab=mra8}
+C {devices/lab_pin.sym} 60 1920 0 1 {name=l123 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 40 2020 0 0 {name=MRA9
+W=0.42
+L=20
+nf=1
+mult=1
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 60 2050 0 1 {name=l124 lab=mra10}
+C {devices/lab_pin.sym} 20 2020 0 0 {name=l125 lab=PD}
+C {devices/lab_pin.sym} 60 1990 0 1 {name=l126 lab=mra9}
+C {devices/lab_pin.sym} 60 2020 0 1 {name=l127 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 40 2120 0 0 {name=MRA10
+W=0.42
+L=20
+nf=1
+mult=1
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 60 2150 0 1 {name=l128 lab=mra11}
+C {devices/lab_pin.sym} 20 2120 0 0 {name=l129 lab=PD}
+C {devices/lab_pin.sym} 60 2090 0 1 {name=l130 lab=mra10}
+C {devices/lab_pin.sym} 60 2120 0 1 {name=l131 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 40 2220 0 0 {name=MRA11
+W=0.42
+L=20
+nf=1
+mult=1
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 60 2250 0 1 {name=l132 lab=mra12}
+C {devices/lab_pin.sym} 20 2220 0 0 {name=l133 lab=PD}
+C {devices/lab_pin.sym} 60 2190 0 1 {name=l134 lab=mra11}
+C {devices/lab_pin.sym} 60 2220 0 1 {name=l135 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 40 2320 0 0 {name=MRA12
+W=0.42
+L=20
+nf=1
+mult=1
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 60 2350 0 1 {name=l136 lab=mra13}
+C {devices/lab_pin.sym} 20 2320 0 0 {name=l137 lab=PD}
+C {devices/lab_pin.sym} 60 2290 0 1 {name=l138 lab=mra12}
+C {devices/lab_pin.sym} 60 2320 0 1 {name=l139 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 40 2420 0 0 {name=MRA13
+W=0.42
+L=20
+nf=1
+mult=1
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 60 2450 0 1 {name=l140 lab=mra14}
+C {devices/lab_pin.sym} 20 2420 0 0 {name=l141 lab=PD}
+C {devices/lab_pin.sym} 60 2390 0 1 {name=l142 lab=mra13}
+C {devices/lab_pin.sym} 60 2420 0 1 {name=l143 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 40 2520 0 0 {name=MRA14
+W=0.42
+L=20
+nf=1
+mult=1
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 60 2550 0 1 {name=l144 lab=mra15}
+C {devices/lab_pin.sym} 20 2520 0 0 {name=l145 lab=PD}
+C {devices/lab_pin.sym} 60 2490 0 1 {name=l146 lab=mra14}
+C {devices/lab_pin.sym} 60 2520 0 1 {name=l147 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 40 2620 0 0 {name=MRA15
+W=0.42
+L=20
+nf=1
+mult=1
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 60 2650 0 1 {name=l148 lab=EREF}
+C {devices/lab_pin.sym} 20 2620 0 0 {name=l149 lab=PD}
+C {devices/lab_pin.sym} 60 2590 0 1 {name=l150 lab=mra15}
+C {devices/lab_pin.sym} 60 2620 0 1 {name=l151 lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 240 1120 0 0 {name=MTA0
 W=0.42
-L=20
+L=5
 nf=1
 mult=1
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 260 1150 0 1 {name=l112 lab=mta1}
-C {devices/lab_pin.sym} 220 1120 0 0 {name=l113 lab=PD}
-C {devices/lab_pin.sym} 260 1090 0 1 {name=l114 lab=VDD}
-C {devices/lab_pin.sym} 260 1120 0 1 {name=l115 lab=VDD}
+C {devices/lab_pin.sym} 260 1150 0 1 {name=l152 lab=mta1}
+C {devices/lab_pin.sym} 220 1120 0 0 {name=l153 lab=PD}
+C {devices/lab_pin.sym} 260 1090 0 1 {name=l154 lab=VDD}
+C {devices/lab_pin.sym} 260 1120 0 1 {name=l155 lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 240 1220 0 0 {name=MTA1
 W=0.42
-L=20
+L=5
 nf=1
 mult=1
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 260 1250 0 1 {name=l116 lab=mta2}
-C {devices/lab_pin.sym} 220 1220 0 0 {name=l117 lab=PD}
-C {devices/lab_pin.sym} 260 1190 0 1 {name=l118 lab=mta1}
-C {devices/lab_pin.sym} 260 1220 0 1 {name=l119 lab=VDD}
+C {devices/lab_pin.sym} 260 1250 0 1 {name=l156 lab=mta2}
+C {devices/lab_pin.sym} 220 1220 0 0 {name=l157 lab=PD}
+C {devices/lab_pin.sym} 260 1190 0 1 {name=l158 lab=mta1}
+C {devices/lab_pin.sym} 260 1220 0 1 {name=l159 lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 240 1320 0 0 {name=MTA2
 W=0.42
-L=20
+L=5
 nf=1
 mult=1
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 260 1350 0 1 {name=l120 lab=mta3}
-C {devices/lab_pin.sym} 220 1320 0 0 {name=l121 lab=PD}
-C {devices/lab_pin.sym} 260 1290 0 1 {name=l122 lab=mta2}
-C {devices/lab_pin.sym} 260 1320 0 1 {name=l123 lab=VDD}
+C {devices/lab_pin.sym} 260 1350 0 1 {name=l160 lab=mta3}
+C {devices/lab_pin.sym} 220 1320 0 0 {name=l161 lab=PD}
+C {devices/lab_pin.sym} 260 1290 0 1 {name=l162 lab=mta2}
+C {devices/lab_pin.sym} 260 1320 0 1 {name=l163 lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 240 1420 0 0 {name=MTA3
 W=0.42
-L=20
+L=5
 nf=1
 mult=1
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 260 1450 0 1 {name=l124 lab=TB}
-C {devices/lab_pin.sym} 220 1420 0 0 {name=l125 lab=PD}
-C {devices/lab_pin.sym} 260 1390 0 1 {name=l126 lab=mta3}
-C {devices/lab_pin.sym} 260 1420 0 1 {name=l127 lab=VDD}
+C {devices/lab_pin.sym} 260 1450 0 1 {name=l164 lab=TB}
+C {devices/lab_pin.sym} 220 1420 0 0 {name=l165 lab=PD}
+C {devices/lab_pin.sym} 260 1390 0 1 {name=l166 lab=mta3}
+C {devices/lab_pin.sym} 260 1420 0 1 {name=l167 lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 640 1120 0 0 {name=MTB
 W=1
 L=4
@@ -387,10 +507,10 @@ mult=1
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 660 1090 0 1 {name=l128 lab=TB}
-C {devices/lab_pin.sym} 620 1120 0 0 {name=l129 lab=TB}
-C {devices/lab_pin.sym} 660 1150 0 1 {name=l130 lab=VSS}
-C {devices/lab_pin.sym} 660 1120 0 1 {name=l131 lab=VSS}
+C {devices/lab_pin.sym} 660 1090 0 1 {name=l168 lab=TB}
+C {devices/lab_pin.sym} 620 1120 0 0 {name=l169 lab=TB}
+C {devices/lab_pin.sym} 660 1150 0 1 {name=l170 lab=VSS}
+C {devices/lab_pin.sym} 660 1120 0 1 {name=l171 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 840 1120 0 0 {name=MST
 W=1
 L=4
@@ -399,10 +519,10 @@ mult=1
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 860 1090 0 1 {name=l132 lab=CS}
-C {devices/lab_pin.sym} 820 1120 0 0 {name=l133 lab=TB}
-C {devices/lab_pin.sym} 860 1150 0 1 {name=l134 lab=VSS}
-C {devices/lab_pin.sym} 860 1120 0 1 {name=l135 lab=VSS}
+C {devices/lab_pin.sym} 860 1090 0 1 {name=l172 lab=CS}
+C {devices/lab_pin.sym} 820 1120 0 0 {name=l173 lab=TB}
+C {devices/lab_pin.sym} 860 1150 0 1 {name=l174 lab=VSS}
+C {devices/lab_pin.sym} 860 1120 0 1 {name=l175 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 1040 1120 0 0 {name=MS1
 W=4
 L=1
@@ -411,10 +531,10 @@ mult=1
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1060 1090 0 1 {name=l136 lab=S}
-C {devices/lab_pin.sym} 1020 1120 0 0 {name=l137 lab=VA}
-C {devices/lab_pin.sym} 1060 1150 0 1 {name=l138 lab=CS}
-C {devices/lab_pin.sym} 1060 1120 0 1 {name=l139 lab=VSS}
+C {devices/lab_pin.sym} 1060 1090 0 1 {name=l176 lab=S}
+C {devices/lab_pin.sym} 1020 1120 0 0 {name=l177 lab=VA}
+C {devices/lab_pin.sym} 1060 1150 0 1 {name=l178 lab=CS}
+C {devices/lab_pin.sym} 1060 1120 0 1 {name=l179 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 1240 1120 0 0 {name=MS2
 W=4
 L=1
@@ -423,10 +543,10 @@ mult=1
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1260 1090 0 1 {name=l140 lab=VDD}
-C {devices/lab_pin.sym} 1220 1120 0 0 {name=l141 lab=EREF}
-C {devices/lab_pin.sym} 1260 1150 0 1 {name=l142 lab=CS}
-C {devices/lab_pin.sym} 1260 1120 0 1 {name=l143 lab=VSS}
+C {devices/lab_pin.sym} 1260 1090 0 1 {name=l180 lab=VDD}
+C {devices/lab_pin.sym} 1220 1120 0 0 {name=l181 lab=EREF}
+C {devices/lab_pin.sym} 1260 1150 0 1 {name=l182 lab=CS}
+C {devices/lab_pin.sym} 1260 1120 0 1 {name=l183 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 440 1120 0 0 {name=MSP0
 W=0.42
 L=20
@@ -435,10 +555,10 @@ mult=1
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 460 1150 0 1 {name=l144 lab=msp1}
-C {devices/lab_pin.sym} 420 1120 0 0 {name=l145 lab=PD}
-C {devices/lab_pin.sym} 460 1090 0 1 {name=l146 lab=VDD}
-C {devices/lab_pin.sym} 460 1120 0 1 {name=l147 lab=VDD}
+C {devices/lab_pin.sym} 460 1150 0 1 {name=l184 lab=msp1}
+C {devices/lab_pin.sym} 420 1120 0 0 {name=l185 lab=PD}
+C {devices/lab_pin.sym} 460 1090 0 1 {name=l186 lab=VDD}
+C {devices/lab_pin.sym} 460 1120 0 1 {name=l187 lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 440 1220 0 0 {name=MSP1
 W=0.42
 L=20
@@ -447,10 +567,10 @@ mult=1
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 460 1250 0 1 {name=l148 lab=msp2}
-C {devices/lab_pin.sym} 420 1220 0 0 {name=l149 lab=PD}
-C {devices/lab_pin.sym} 460 1190 0 1 {name=l150 lab=msp1}
-C {devices/lab_pin.sym} 460 1220 0 1 {name=l151 lab=VDD}
+C {devices/lab_pin.sym} 460 1250 0 1 {name=l188 lab=msp2}
+C {devices/lab_pin.sym} 420 1220 0 0 {name=l189 lab=PD}
+C {devices/lab_pin.sym} 460 1190 0 1 {name=l190 lab=msp1}
+C {devices/lab_pin.sym} 460 1220 0 1 {name=l191 lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 440 1320 0 0 {name=MSP2
 W=0.42
 L=20
@@ -459,10 +579,10 @@ mult=1
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 460 1350 0 1 {name=l152 lab=msp3}
-C {devices/lab_pin.sym} 420 1320 0 0 {name=l153 lab=PD}
-C {devices/lab_pin.sym} 460 1290 0 1 {name=l154 lab=msp2}
-C {devices/lab_pin.sym} 460 1320 0 1 {name=l155 lab=VDD}
+C {devices/lab_pin.sym} 460 1350 0 1 {name=l192 lab=msp3}
+C {devices/lab_pin.sym} 420 1320 0 0 {name=l193 lab=PD}
+C {devices/lab_pin.sym} 460 1290 0 1 {name=l194 lab=msp2}
+C {devices/lab_pin.sym} 460 1320 0 1 {name=l195 lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 440 1420 0 0 {name=MSP3
 W=0.42
 L=20
@@ -471,10 +591,10 @@ mult=1
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 460 1450 0 1 {name=l156 lab=msp4}
-C {devices/lab_pin.sym} 420 1420 0 0 {name=l157 lab=PD}
-C {devices/lab_pin.sym} 460 1390 0 1 {name=l158 lab=msp3}
-C {devices/lab_pin.sym} 460 1420 0 1 {name=l159 lab=VDD}
+C {devices/lab_pin.sym} 460 1450 0 1 {name=l196 lab=msp4}
+C {devices/lab_pin.sym} 420 1420 0 0 {name=l197 lab=PD}
+C {devices/lab_pin.sym} 460 1390 0 1 {name=l198 lab=msp3}
+C {devices/lab_pin.sym} 460 1420 0 1 {name=l199 lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 440 1520 0 0 {name=MSP4
 W=0.42
 L=20
@@ -483,10 +603,10 @@ mult=1
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 460 1550 0 1 {name=l160 lab=msp5}
-C {devices/lab_pin.sym} 420 1520 0 0 {name=l161 lab=PD}
-C {devices/lab_pin.sym} 460 1490 0 1 {name=l162 lab=msp4}
-C {devices/lab_pin.sym} 460 1520 0 1 {name=l163 lab=VDD}
+C {devices/lab_pin.sym} 460 1550 0 1 {name=l200 lab=msp5}
+C {devices/lab_pin.sym} 420 1520 0 0 {name=l201 lab=PD}
+C {devices/lab_pin.sym} 460 1490 0 1 {name=l202 lab=msp4}
+C {devices/lab_pin.sym} 460 1520 0 1 {name=l203 lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 440 1620 0 0 {name=MSP5
 W=0.42
 L=20
@@ -495,10 +615,10 @@ mult=1
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 460 1650 0 1 {name=l164 lab=msp6}
-C {devices/lab_pin.sym} 420 1620 0 0 {name=l165 lab=PD}
-C {devices/lab_pin.sym} 460 1590 0 1 {name=l166 lab=msp5}
-C {devices/lab_pin.sym} 460 1620 0 1 {name=l167 lab=VDD}
+C {devices/lab_pin.sym} 460 1650 0 1 {name=l204 lab=msp6}
+C {devices/lab_pin.sym} 420 1620 0 0 {name=l205 lab=PD}
+C {devices/lab_pin.sym} 460 1590 0 1 {name=l206 lab=msp5}
+C {devices/lab_pin.sym} 460 1620 0 1 {name=l207 lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 440 1720 0 0 {name=MSP6
 W=0.42
 L=20
@@ -507,10 +627,10 @@ mult=1
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 460 1750 0 1 {name=l168 lab=msp7}
-C {devices/lab_pin.sym} 420 1720 0 0 {name=l169 lab=PD}
-C {devices/lab_pin.sym} 460 1690 0 1 {name=l170 lab=msp6}
-C {devices/lab_pin.sym} 460 1720 0 1 {name=l171 lab=VDD}
+C {devices/lab_pin.sym} 460 1750 0 1 {name=l208 lab=msp7}
+C {devices/lab_pin.sym} 420 1720 0 0 {name=l209 lab=PD}
+C {devices/lab_pin.sym} 460 1690 0 1 {name=l210 lab=msp6}
+C {devices/lab_pin.sym} 460 1720 0 1 {name=l211 lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 440 1820 0 0 {name=MSP7
 W=0.42
 L=20
@@ -519,10 +639,10 @@ mult=1
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 460 1850 0 1 {name=l172 lab=S}
-C {devices/lab_pin.sym} 420 1820 0 0 {name=l173 lab=PD}
-C {devices/lab_pin.sym} 460 1790 0 1 {name=l174 lab=msp7}
-C {devices/lab_pin.sym} 460 1820 0 1 {name=l175 lab=VDD}
+C {devices/lab_pin.sym} 460 1850 0 1 {name=l212 lab=S}
+C {devices/lab_pin.sym} 420 1820 0 0 {name=l213 lab=PD}
+C {devices/lab_pin.sym} 460 1790 0 1 {name=l214 lab=msp7}
+C {devices/lab_pin.sym} 460 1820 0 1 {name=l215 lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 640 1300 0 0 {name=MV1P
 W=0.42
 L=1
@@ -531,10 +651,10 @@ mult=1
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 660 1330 0 1 {name=l176 lab=S1}
-C {devices/lab_pin.sym} 620 1300 0 0 {name=l177 lab=S}
-C {devices/lab_pin.sym} 660 1270 0 1 {name=l178 lab=VDD}
-C {devices/lab_pin.sym} 660 1300 0 1 {name=l179 lab=VDD}
+C {devices/lab_pin.sym} 660 1330 0 1 {name=l216 lab=S1}
+C {devices/lab_pin.sym} 620 1300 0 0 {name=l217 lab=S}
+C {devices/lab_pin.sym} 660 1270 0 1 {name=l218 lab=VDD}
+C {devices/lab_pin.sym} 660 1300 0 1 {name=l219 lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 640 1460 0 0 {name=MV1N
 W=0.42
 L=1
@@ -543,10 +663,10 @@ mult=1
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 660 1430 0 1 {name=l180 lab=S1}
-C {devices/lab_pin.sym} 620 1460 0 0 {name=l181 lab=S}
-C {devices/lab_pin.sym} 660 1490 0 1 {name=l182 lab=VSS}
-C {devices/lab_pin.sym} 660 1460 0 1 {name=l183 lab=VSS}
+C {devices/lab_pin.sym} 660 1430 0 1 {name=l220 lab=S1}
+C {devices/lab_pin.sym} 620 1460 0 0 {name=l221 lab=S}
+C {devices/lab_pin.sym} 660 1490 0 1 {name=l222 lab=VSS}
+C {devices/lab_pin.sym} 660 1460 0 1 {name=l223 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 840 1300 0 0 {name=MN1P
 W=0.42
 L=1
@@ -555,10 +675,10 @@ mult=1
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 860 1330 0 1 {name=l184 lab=KX}
-C {devices/lab_pin.sym} 820 1300 0 0 {name=l185 lab=S1}
-C {devices/lab_pin.sym} 860 1270 0 1 {name=l186 lab=VDD}
-C {devices/lab_pin.sym} 860 1300 0 1 {name=l187 lab=VDD}
+C {devices/lab_pin.sym} 860 1330 0 1 {name=l224 lab=KX}
+C {devices/lab_pin.sym} 820 1300 0 0 {name=l225 lab=S1}
+C {devices/lab_pin.sym} 860 1270 0 1 {name=l226 lab=VDD}
+C {devices/lab_pin.sym} 860 1300 0 1 {name=l227 lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 840 1460 0 0 {name=MN2P
 W=0.42
 L=1
@@ -567,10 +687,10 @@ mult=1
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 860 1490 0 1 {name=l188 lab=KICK}
-C {devices/lab_pin.sym} 820 1460 0 0 {name=l189 lab=PD}
-C {devices/lab_pin.sym} 860 1430 0 1 {name=l190 lab=KX}
-C {devices/lab_pin.sym} 860 1460 0 1 {name=l191 lab=VDD}
+C {devices/lab_pin.sym} 860 1490 0 1 {name=l228 lab=KICK}
+C {devices/lab_pin.sym} 820 1460 0 0 {name=l229 lab=PD}
+C {devices/lab_pin.sym} 860 1430 0 1 {name=l230 lab=KX}
+C {devices/lab_pin.sym} 860 1460 0 1 {name=l231 lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 1040 1460 0 0 {name=MN1N
 W=0.42
 L=1
@@ -579,10 +699,10 @@ mult=1
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1060 1430 0 1 {name=l192 lab=KICK}
-C {devices/lab_pin.sym} 1020 1460 0 0 {name=l193 lab=S1}
-C {devices/lab_pin.sym} 1060 1490 0 1 {name=l194 lab=VSS}
-C {devices/lab_pin.sym} 1060 1460 0 1 {name=l195 lab=VSS}
+C {devices/lab_pin.sym} 1060 1430 0 1 {name=l232 lab=KICK}
+C {devices/lab_pin.sym} 1020 1460 0 0 {name=l233 lab=S1}
+C {devices/lab_pin.sym} 1060 1490 0 1 {name=l234 lab=VSS}
+C {devices/lab_pin.sym} 1060 1460 0 1 {name=l235 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 1240 1460 0 0 {name=MN2N
 W=0.42
 L=1
@@ -591,10 +711,10 @@ mult=1
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1260 1430 0 1 {name=l196 lab=KICK}
-C {devices/lab_pin.sym} 1220 1460 0 0 {name=l197 lab=PD}
-C {devices/lab_pin.sym} 1260 1490 0 1 {name=l198 lab=VSS}
-C {devices/lab_pin.sym} 1260 1460 0 1 {name=l199 lab=VSS}
+C {devices/lab_pin.sym} 1260 1430 0 1 {name=l236 lab=KICK}
+C {devices/lab_pin.sym} 1220 1460 0 0 {name=l237 lab=PD}
+C {devices/lab_pin.sym} 1260 1490 0 1 {name=l238 lab=VSS}
+C {devices/lab_pin.sym} 1260 1460 0 1 {name=l239 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 1040 1640 0 0 {name=MKM
 W=0.42
 L=2
@@ -603,10 +723,10 @@ mult=1
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1060 1610 0 1 {name=l200 lab=MG}
-C {devices/lab_pin.sym} 1020 1640 0 0 {name=l201 lab=KICK}
-C {devices/lab_pin.sym} 1060 1670 0 1 {name=l202 lab=VSS}
-C {devices/lab_pin.sym} 1060 1640 0 1 {name=l203 lab=VSS}
+C {devices/lab_pin.sym} 1060 1610 0 1 {name=l240 lab=MG}
+C {devices/lab_pin.sym} 1020 1640 0 0 {name=l241 lab=KICK}
+C {devices/lab_pin.sym} 1060 1670 0 1 {name=l242 lab=VSS}
+C {devices/lab_pin.sym} 1060 1640 0 1 {name=l243 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 1240 1640 0 0 {name=MKC
 W=0.42
 L=2
@@ -615,7 +735,7 @@ mult=1
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1260 1610 0 1 {name=l204 lab=CG}
-C {devices/lab_pin.sym} 1220 1640 0 0 {name=l205 lab=KICK}
-C {devices/lab_pin.sym} 1260 1670 0 1 {name=l206 lab=VSS}
-C {devices/lab_pin.sym} 1260 1640 0 1 {name=l207 lab=VSS}
+C {devices/lab_pin.sym} 1260 1610 0 1 {name=l244 lab=CG}
+C {devices/lab_pin.sym} 1220 1640 0 0 {name=l245 lab=KICK}
+C {devices/lab_pin.sym} 1260 1670 0 1 {name=l246 lab=VSS}
+C {devices/lab_pin.sym} 1260 1640 0 1 {name=l247 lab=VSS}

@@ -1,3 +1,3 @@
 source $env(PDK_ROOT)/$env(PDK)/libs.tech/xschem/xschemrc
 append XSCHEM_LIBRARY_PATH :[file dirname [file normalize [info script]]]
-set netlist_dir [pwd]/build/netlist
+set netlist_dir [pwd]/build/eldref_bgr/netlist

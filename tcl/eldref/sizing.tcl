@@ -45,7 +45,7 @@ namespace eval eldref::sizing {
         MPDI {0.42 1} MNDI {0.42 0.5} MPDM {0.42 2} MPDC {0.42 2} MNDN {0.42 1} MNDV {0.42 2}
     }
     variable start_up {
-        MRA {0.42 20} MTA {0.42 20} MSP {0.42 20}
+        MRA {0.42 20} MTA {0.42 5} MSP {0.42 20}
         MTB {1 4} MST {1 4} MS1 {4 1} MS2 {4 1}
         MV1P {0.42 1} MV1N {0.42 1} MN1P {0.42 1} MN2P {0.42 1} MN1N {0.42 1} MN2N {0.42 1}
         MKM {0.42 2} MKC {0.42 2}
@@ -60,7 +60,7 @@ namespace eval eldref::sizing {
     variable fold_area 768.0
 
     # always-on branches are stacks of long PMOS in series, so that each carries tens of nanoamps
-    variable stacks {MRA 6 MTA 4 MSP 8}
+    variable stacks {MRA 16 MTA 4 MSP 8}
     variable opamp_devices {
         MIN1 {56 2.8} MIN2 {56 2.8} MT {20 4}
         MF1 {96 8} MF2 {96 8} MFC1 {40 2} MFC2 {40 2}

@@ -271,12 +271,15 @@ proc eldref::window::limits {text vdd_min vdd_max} {
 # benches
 
 # The line and temp benches of the default window are the templates; another window's
-# copies sweep its own supply and temperature ends, read from its specification.
+# copies sweep its own supply and temperature ends, read from its specification. The line
+# sweep takes twelve points at any window.
 proc eldref::window::benches {spec template_folder output_folder} {
     variable default_window
     lassign $default_window low high
+    set step [format %g [expr {([dict get $spec vdd_max] - [dict get $spec vdd_min]) / 11.0}]]
     set replacements [dict create \
-        line.sp [list "dc vdd $low $high " "dc vdd [dict get $spec vdd_min] [dict get $spec vdd_max] "] \
+        line.sp [list "dc vdd $low $high [format %g [expr {($high - $low) / 11.0}]]\n" \
+            "dc vdd [dict get $spec vdd_min] [dict get $spec vdd_max] $step\n"] \
         temp.sp [list "dc temp -40 125 " "dc temp [format %g [dict get $spec temp_min]] [format %g [dict get $spec temp_max]] " \
             "/ 165 " "/ [format %g [expr {[dict get $spec temp_max] - [dict get $spec temp_min]}]] "]]
     file mkdir $output_folder
@@ -320,14 +323,21 @@ proc eldref::window::configuration {name limits folder source} {
         lappend lines "ports = \"$ports\"" ""
     }
     foreach {bench deck} [list dc benches/dc.sp temp $folder/benches/temp.sp line $folder/benches/line.sp \
-            psrr benches/psrr.sp supply benches/supply.sp] {
+            psrr benches/psrr.sp supply benches/supply.sp noise benches/noise.sp] {
         lappend lines {[[bench]]} "name = \"$bench\"" "deck = \"$deck\""
         if {$bench eq "supply"} {
             lappend lines {as_printed = ["idd_pd_ua", "vref_pd_mv"]}
         }
         lappend lines ""
     }
-    lappend lines {[[bench]]} {name = "loop"} {command = "tclsh benches/loop.tcl"} {cell = "eldref_bgr"}
+    foreach {bench command} {
+        startup "tclsh benches/startup.tcl"
+        startup_mc "tclsh benches/startup.tcl -window 0.55 0.65 -state ramp"
+        loop "tclsh benches/loop.tcl"
+    } {
+        lappend lines {[[bench]]} "name = \"$bench\"" "command = \"$command\"" {cell = "eldref_bgr"} ""
+    }
+    set lines [lrange $lines 0 end-1]
     if {[string match signoff/* $limits]} {
         lappend lines "" {[[rebuilt]]} "committed = \"signoff/$name.toml\"" "built = \"$folder/$name.toml\""
     }

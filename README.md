@@ -1,6 +1,6 @@
 # Eldref
 
-Eldref sizes, draws and proves a sub-1 V current-mode bandgap reference, eldref_bgr, on SKY130. The reference gives 0.6 V from a supply of 1.4 V to 1.95 V over -40 °C to 125 °C. This release holds the sizing engine, which turns a specification into a sizing from the kit's simulated devices, the whole core as an xschem schematic with its opamp, start-up and power-down, proved by ngspice benches at every corner of the specification, and the first two cells of the core, the PNP array and the resistor array, laid out in Magic from that sizing and taken through DRC, LVS and extraction.
+Eldref sizes, draws and proves a sub-1 V current-mode bandgap reference, eldref_bgr, on SKY130. The reference gives 0.6 V from a supply of 1.4 V to 1.95 V over -40 °C to 125 °C. This release holds the sizing engine, which turns a specification into a sizing from the kit's simulated devices, and the whole core as an xschem schematic with its opamp, start-up and power-down, for two supply windows. ngspice benches prove it at every corner of the specification, including start-up from every initial state of a fixed list, start-up in mismatch samples and output noise. The first two cells of the core, the PNP array and the resistor array, are laid out in Magic from that sizing and taken through DRC, LVS and extraction.
 
 ## Setting up
 
@@ -24,7 +24,8 @@ This writes views/eldref_bgr.sizing.yaml, which the layout generators and schema
 | `bin/eldref window SPEC` | a window's benches and sign-off configuration under build/NAME |
 | `make check-mismatch` | VREF of each window's schematic in 40 fixed-seed mismatch samples, failing above 25 mV of three sigma |
 | `make loop` | loop gain and phase margin of the schematic at every corner and supply end |
-| `make studies` | the studies outside CI |
+| `make crossings` | VREF at every crossing of process, temperature end, supply end and passives for each window, and PSRR at sf, -40 °C and 1.35 V |
+| `make studies` | the studies outside CI: resistor R(T), loop step, start-up with opamp offset, noise contributors and the mismatch budget |
 
 ## Tools
 
