@@ -7,6 +7,12 @@ proc words {line} {
     return [regexp -all -inline {\S+} $line]
 }
 
+set root [file dirname [file dirname [file normalize [info script]]]]
+lappend auto_path [file join $root tcl]
+if {[catch {package require eldref} message]} {
+    fail $message
+}
+
 foreach name {SIGNOFF_DIR SIGNOFF_NETLIST SIGNOFF_HEADER} {
     if {![info exists env($name)] || $env($name) eq ""} {
         fail "$name is not set; signoff runs this script as a command bench"
@@ -14,25 +20,16 @@ foreach name {SIGNOFF_DIR SIGNOFF_NETLIST SIGNOFF_HEADER} {
 }
 set folder $env(SIGNOFF_DIR)
 
-# netlist, with continuation lines joined
-set channel [open $env(SIGNOFF_NETLIST) r]
-set text [read $channel]
-close $channel
-regsub -all {\n[ \t]*\+} $text { } text
-set lines [split $text \n]
-
-# position of OUT among the opamp's pins
-set out_pin -1
-foreach line $lines {
-    set tokens [words $line]
-    if {[string equal -nocase [lindex $tokens 0] .subckt]
-            && [string equal -nocase [lindex $tokens 1] eldref_opamp]} {
-        set pins [lsearch -all -inline -not -glob [lrange $tokens 2 end] *=*]
-        set pin_count [llength $pins]
-        set out_pin [lsearch -exact -nocase $pins OUT]
-        set inn_pin [lsearch -exact -nocase $pins INN]
-    }
+# positions of OUT and INN among the opamp's pins
+if {[catch {
+    set lines [eldref::ngspice::netlist_lines $env(SIGNOFF_NETLIST)]
+    set pins [eldref::ngspice::subckt_pins $lines eldref_opamp]
+} message]} {
+    fail "$message, in $env(SIGNOFF_NETLIST)"
 }
+set pin_count [llength $pins]
+set out_pin [lsearch -exact -nocase $pins OUT]
+set inn_pin [lsearch -exact -nocase $pins INN]
 if {$out_pin < 0 || $inn_pin < 0} {
     fail "no eldref_opamp with OUT and INN pins in $env(SIGNOFF_NETLIST)"
 }

@@ -6,18 +6,8 @@ package require eldref
 set folder build/crossings
 file mkdir $folder
 
-proc read_text {path} {
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
-proc write_text {path text} {
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
-}
+interp alias {} read_text {} eldref::ngspice::read_file
+interp alias {} write_text {} eldref::ngspice::write_file
 
 # tables of a toml file, each as its header and its whole text
 proc tables {path} {

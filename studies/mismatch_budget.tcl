@@ -28,18 +28,8 @@ set device_count 200
 # which sizes nothing else, so mult=1e12 leaves an instance at its nominal value.
 set switched_off 1e12
 
-proc read_text {path} {
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
-proc write_text {path text} {
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
-}
+interp alias {} read_text {} eldref::ngspice::read_file
+interp alias {} write_text {} eldref::ngspice::write_file
 
 proc quote {text} {
     eldref::ngspice::quote $text

@@ -23,27 +23,15 @@ set vdd 1.4
 set low 0.57
 set high 0.63
 
-# netlist, with continuation lines joined
-if {![file readable $netlist]} {
-    fail "no netlist $netlist; make netlists writes it"
-}
-set channel [open $netlist r]
-set text [read $channel]
-close $channel
-regsub -all {\n[ \t]*\+} $text { } text
-set lines [split $text \n]
-
 # position of INN among the opamp's pins
-set inn_pin -1
-foreach line $lines {
-    set tokens [words $line]
-    if {[string equal -nocase [lindex $tokens 0] .subckt]
-            && [string equal -nocase [lindex $tokens 1] eldref_opamp]} {
-        set pins [lsearch -all -inline -not -glob [lrange $tokens 2 end] *=*]
-        set pin_count [llength $pins]
-        set inn_pin [lsearch -exact -nocase $pins INN]
-    }
+if {[catch {
+    set lines [eldref::ngspice::netlist_lines $netlist]
+    set pins [eldref::ngspice::subckt_pins $lines eldref_opamp]
+} message]} {
+    fail "$message, in $netlist"
 }
+set pin_count [llength $pins]
+set inn_pin [lsearch -exact -nocase $pins INN]
 if {$inn_pin < 0} {
     fail "no eldref_opamp with an INN pin in $netlist"
 }

@@ -258,4 +258,38 @@ test ngspice-7.1 {one worker and three workers give the same figures} -body {
     list [expr {$one eq $many}] $one
 } -result {1 {high 3 low 1 mid 2}}
 
+# netlists
+write_text $work/two.spice [join {
+    "* two cells"
+    ".subckt inner A B"
+    "r1 A B 1k"
+    ".ends"
+    ".subckt outer VDD VSS"
+    "+ OUT"
+    "+ w=2 l=1"
+    "x1 VDD OUT inner"
+    ".ends"
+} \n]
+
+test ngspice-8.1 {continuation lines join the line they continue} -body {
+    lsearch -inline [eldref::ngspice::netlist_lines $work/two.spice] {.subckt outer*}
+} -result {.subckt outer VDD VSS OUT w=2 l=1}
+
+test ngspice-8.2 {pins come in order without the parameters} -body {
+    eldref::ngspice::subckt_pins [eldref::ngspice::netlist_lines $work/two.spice] OUTER
+} -result {VDD VSS OUT}
+
+test ngspice-8.3 {a subcircuit that is not defined is an error} -body {
+    eldref::ngspice::subckt_pins [eldref::ngspice::netlist_lines $work/two.spice] eldref_opamp
+} -returnCodes error -result {no subcircuit eldref_opamp in the netlist}
+
+test ngspice-8.4 {a missing netlist is an error by its path} -body {
+    eldref::ngspice::netlist_lines $work/absent.spice
+} -returnCodes error -result {no netlist build/test/ngspice/absent.spice}
+
+test ngspice-8.5 {read_file gives back what write_file wrote} -body {
+    eldref::ngspice::write_file $work/text.txt "a\nb"
+    eldref::ngspice::read_file $work/text.txt
+} -result "a\nb"
+
 cleanupTests

@@ -241,6 +241,39 @@ proc eldref::ngspice::columns {path names} {
     return $data
 }
 
+# netlists
+
+# Lines of a netlist file with continuation lines joined to the line they continue.
+proc eldref::ngspice::netlist_lines {path} {
+    if {![file readable $path]} {
+        error "no netlist $path"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    regsub -all {[ \t]*\n[ \t]*\+[ \t]*} $text { } text
+    split $text \n
+}
+
+# Pins of a subcircuit, in order, without its parameters; an error where it is not defined.
+proc eldref::ngspice::subckt_pins {lines name} {
+    foreach line $lines {
+        set tokens [regexp -all -inline {\S+} $line]
+        if {[string equal -nocase [lindex $tokens 0] .subckt]
+                && [string equal -nocase [lindex $tokens 1] $name]} {
+            return [lsearch -all -inline -not -glob [lrange $tokens 2 end] *=*]
+        }
+    }
+    error "no subcircuit $name in the netlist"
+}
+
+proc eldref::ngspice::read_file {path} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
 proc eldref::ngspice::quote {text} {
     regsub -all {[][\\.^$*+?(){}|]} $text {\\&}
 }

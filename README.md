@@ -53,6 +53,6 @@ Only a last line of `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` 
 
 ## Continuous integration
 
-.ci/run installs the packages it uses, checks the committed sizings with `make check-sizing`, builds every view from a clean build/, runs `make test` and `make check-mismatch`, runs `signoff run` whole on both windows, prints the time of each check from report.json and prints signoff/pending. It fails when either window's sign-off fails.
+.ci/run installs the packages it uses, checks the committed sizings with `make check-sizing`, builds every view from a clean build/, runs `make test` and `make check-mismatch`, runs `signoff run` whole on both windows at the same time, prints the time of each check from report.json and prints signoff/pending. It fails when either window's sign-off fails. The two sign-off runs go side by side because the faults of the default window run for many minutes on one core each, and the second window's run fills the other core.
 
-On a clean clone with an empty HOME and all 8 cores of the development machine, one run of .ci/run took 1322 s on 2026-12-25, for the commit that added the Newton null and the second window. Of that, the faults check of the default window took 690 s, because the n = 1 fault runs the whole spec check on a clean copy beside the faulty one, and the spec checks took 128 s and 96 s. A run held to 2 cores with taskset was not timed for this commit. At the four-fold of these check times it would come near the 60-minute limit of CI, so the 2-core time is the next figure to measure.
+The time of a run held to 2 cores follows from the run of this commit, written after it.
