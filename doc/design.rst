@@ -267,7 +267,7 @@ Start-up
 
 The start-up compares VA with the emitter voltage EREF of the rim unit QREF of the PNP array. QREF is biased by an always-on stack MRA of sixteen long PMOS in series, with their gates on PD, which carries 10 nA at 1.4 V and 45 nA at 1.95 V (tt, 27 °C). The comparator is the NMOS pair MS1 (gate VA) and MS2 (gate EREF) on a tail MST, which mirrors the always-on stack MTA of four devices through MTB. The stack MSP of eight devices pulls the sense node S up with a small part of the tail current. While VA lies below EREF, S stays high, and after the inverter MV1P and MV1N and the NOR gate of S1 and PD the signal KICK turns on MKM and MKC, which pull MG and CG towards VSS. Once VA rises above EREF, MS1 takes the tail current, S falls to the pair's common source and KICK falls to VSS, so MKM and MKC are off with their gates at VSS. Long devices of 0.42/2 keep their leakage into MG and CG far below the fold current. A short PD pull-up on MG leaks enough into MG at fs and 125 °C to unbalance the fold and cut the opamp's gain in the loop by tens of decibels, which is why every switch on MG, CG and VREF is long.
 
-The QREF stack follows VDD, so the release margin between the running VA and EREF is smallest at -40 °C and 1.95 V. With six devices in the stack it fell to 39.6 mV at ff_rhigh there, below the 50 mV of finding P7, and sixteen devices lower EREF by about 20 mV at every corner. The tail stack MTA has devices of 0.42/5 and the pull-up MSP keeps 0.42/20, so the tail carries eight times the pull-up current, 0.54 µA against 67 nA at tt, 27 °C and 1.8 V. That ratio speeds the comparator's release and cut the slowest start-up from 49.8 µs to 47.4 µs. Raising the pull-up by the same factor let S rise to 0.43 V at 110 °C and 0.71 V at 125 °C in a temperature sweep at tt, where VA is lowest and the tail device runs out of room, and VREF came out at 0.79 V at 125 °C, so the pull-up stays weak.
+The QREF stack follows VDD, so the release margin between the running VA and EREF is smallest at -40 °C and 1.95 V. With six devices in the stack it fell to 39.6 mV at ff_rhigh there, below the 50 mV of finding P7, and sixteen devices carry about 2.7 times less current, which lowers EREF by Vt ln 2.7, about 20 mV at -40 °C. The tail stack MTA has devices of 0.42/5 and the pull-up MSP keeps 0.42/20, so the tail carries eight times the pull-up current, 0.54 µA against 67 nA at tt, 27 °C and 1.8 V. That ratio speeds the comparator's release, and with both changes the slowest start-up fell from 49.8 µs to 47.4 µs. Raising the pull-up by the same factor let S rise to 0.43 V at 110 °C and 0.71 V at 125 °C in a temperature sweep at tt, where VA is lowest and the tail device runs out of room, and VREF came out at 0.79 V at 125 °C, so the pull-up stays weak.
 
 Power-down
 ~~~~~~~~~~

@@ -292,4 +292,8 @@ test ngspice-8.5 {read_file gives back what write_file wrote} -body {
     eldref::ngspice::read_file $work/text.txt
 } -result "a\nb"
 
+test ngspice-8.6 {every run folder asks ngspice for one thread} -body {
+    lindex [split [string trim [eldref::ngspice::spinit]] \n] end
+} -result {set num_threads=1}
+
 cleanupTests

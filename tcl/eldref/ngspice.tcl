@@ -23,7 +23,9 @@ proc eldref::ngspice::workers {} {
 }
 
 # The kit's spinit sets the nf and W convention and skips the model checks, so every
-# run folder gets a copy of it as .spiceinit.
+# run folder gets a copy of it as .spiceinit. ngspice runs two OpenMP threads by default
+# whatever OMP_NUM_THREADS says, and two runs on two cores then spin against each other
+# for ten times their time, so the copy asks for one thread.
 proc eldref::ngspice::spinit {} {
     global env
     foreach name {PDK_ROOT PDK} {
@@ -38,7 +40,7 @@ proc eldref::ngspice::spinit {} {
     set channel [open $path r]
     set text [read $channel]
     close $channel
-    return $text
+    return "$text\nset num_threads=1\n"
 }
 
 proc eldref::ngspice::library {} {
