@@ -53,6 +53,6 @@ Only a last line of `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` 
 
 ## Continuous integration
 
-.ci/run installs the packages it uses, checks the committed sizings with `make check-sizing`, builds every view from a clean build/, runs `make test` and `make check-mismatch`, runs `signoff run` whole on both windows at the same time, prints the time of each check from report.json and prints signoff/pending. It fails when either window's sign-off fails. The two sign-off runs go side by side because the faults of the default window run for many minutes on one core each, and the second window's run fills the other core.
+.ci/run installs the packages it uses, checks the committed sizings with `make check-sizing`, builds every view from a clean build/, runs `make test` and `make check-mismatch`, runs `signoff run` whole on both windows, prints the time of each check from report.json and prints signoff/pending. It fails when either window's sign-off fails. The second window's run starts beside the first at the lowest priority, because the faults of the default window run last for many minutes on one core each, and the second run then fills the idle core.
 
 The time of a run held to 2 cores follows from the run of this commit, written after it.
