@@ -219,7 +219,7 @@ Later reviews
      - Two windows at 30 minutes each and the faults overrun CI.
      - serious
      - The named faults are planted in the default window only, every state of a corner runs in one deck, and each window's run is timed.
-     - .ci/run prints each check's time from report.json for both windows, and the README gives the time of a whole run on 2 cores, 3426 s for commit a27ac61. The second window's spec check alone took 955 s on 2 cores. Every start-up state of a corner runs in one deck, and the four named faults are planted in the default window only.
+     - .ci/run prints each check's time from report.json for both windows, and the README gives the time of a whole run on 2 cores, 3426 s for commit a27ac61 and 2827 s for dcea315, which starts the second window at the lowest priority. The second window's spec check alone took 955 s on 2 cores. Every start-up state of a corner runs in one deck, and the four named faults are planted in the default window only.
    * - V5
      - A mirror of 170/8.5 keeps the gate at 0.177 V, and 226/6.4 was never simulated.
      - minor
