@@ -3,181 +3,241 @@ proc fail {message} {
     exit 1
 }
 
-proc words {line} {
-    return [regexp -all -inline {\S+} $line]
-}
-
 set root [file dirname [file dirname [file normalize [info script]]]]
 lappend auto_path [file join $root tcl]
 if {[catch {package require eldref} message]} {
     fail $message
 }
 
+# options
+set schematic ""
+set arguments $argv
+while {[llength $arguments] > 0} {
+    set arguments [lassign $arguments option]
+    switch -- $option {
+        -schematic {
+            if {[llength $arguments] == 0} {
+                fail "-schematic takes the schematic netlist of eldref_bgr"
+            }
+            set arguments [lassign $arguments schematic]
+        }
+        default {
+            fail "unknown option '$option'; the option is -schematic NETLIST"
+        }
+    }
+}
+if {$schematic eq ""} {
+    fail "-schematic must name the schematic netlist, whose gates on MG the cut must match"
+}
 foreach name {SIGNOFF_DIR SIGNOFF_NETLIST SIGNOFF_HEADER} {
     if {![info exists env($name)] || $env($name) eq ""} {
         fail "$name is not set; signoff runs this script as a command bench"
     }
 }
-set folder $env(SIGNOFF_DIR)
+set folder [file normalize $env(SIGNOFF_DIR)]
 
-# positions of OUT and INN among the opamp's pins
+# the cut
+# Every gate on MG moves to MG_LOAD, the opamp's own fold and cascode-bias gates to
+# MG_OPAMP_LOAD, while the drains on MG stay. The gates on VB, the opamp's INP, move the
+# same way so that an offset source can sit in front of them.
+set nets {MG VB}
 if {[catch {
-    set lines [eldref::ngspice::netlist_lines $env(SIGNOFF_NETLIST)]
-    set pins [eldref::ngspice::subckt_pins $lines eldref_opamp]
+    lassign [eldref::loop::cut [eldref::ngspice::netlist_lines $env(SIGNOFF_NETLIST)] \
+        eldref_bgr eldref_bgr_loop $nets] cells moved
+    set opamps [eldref::loop::instances [eldref::ngspice::netlist_lines $env(SIGNOFF_NETLIST)] eldref_bgr eldref_opamp]
 } message]} {
     fail "$message, in $env(SIGNOFF_NETLIST)"
 }
-set pin_count [llength $pins]
-set out_pin [lsearch -exact -nocase $pins OUT]
-set inn_pin [lsearch -exact -nocase $pins INN]
-if {$out_pin < 0 || $inn_pin < 0} {
-    fail "no eldref_opamp with OUT and INN pins in $env(SIGNOFF_NETLIST)"
+if {[catch {
+    lassign [eldref::loop::cut [eldref::ngspice::netlist_lines $schematic] eldref_bgr eldref_bgr_loop $nets] \
+        -> schematic_moved
+} message]} {
+    fail "$message, in the schematic $schematic"
+}
+set signature [eldref::loop::signature $moved]
+set schematic_signature [eldref::loop::signature $schematic_moved]
+if {$signature ne $schematic_signature} {
+    fail "the gates moved off MG and VB differ from the schematic's:\
+            netlist {$signature}, schematic {$schematic_signature}"
+}
+set mg_gates 0
+foreach record $moved {
+    if {[string equal -nocase [lindex $record 0] MG]} {
+        incr mg_gates
+    }
+}
+if {$mg_gates == 0} {
+    fail "no transistor gate on MG in $env(SIGNOFF_NETLIST)"
+}
+set cells_path [file join $folder loop_cells.spice]
+if {[catch {eldref::ngspice::write_file $cells_path $cells\n} message]} {
+    fail $message
 }
 
-# copy of eldref_bgr with XOP's output cut from MG
-# The copy is renamed eldref_bgr_loop and brings MG_OPAMP and MG out as pins, so that the
-# probe sources sit in the deck's top level where alter can reach them.
-set copy {}
-set inside 0
-set cut 0
-foreach line $lines {
-    set tokens [words $line]
-    set first [lindex $tokens 0]
-    if {[string equal -nocase $first .subckt]
-            && [string equal -nocase [lindex $tokens 1] eldref_bgr]} {
-        set inside 1
-        set ports [lsearch -all -inline -not -glob [lrange $tokens 2 end] *=*]
-        set values [lsearch -all -inline -glob [lrange $tokens 2 end] *=*]
-        lappend copy [join [concat .subckt eldref_bgr_loop $ports MG_OPAMP MG $values]]
-        continue
-    }
-    if {$inside && [string equal -nocase $first .ends]} {
-        set inside 0
-        lappend copy ".ends eldref_bgr_loop"
-        continue
-    }
-    if {$inside && [string equal -nocase $first XOP]} {
-        if {![string equal -nocase [lindex $tokens [expr {$pin_count + 1}]] eldref_opamp]} {
-            fail "XOP in eldref_bgr is not an eldref_opamp with $pin_count pins"
-        }
-        set node [lindex $tokens [expr {$out_pin + 1}]]
-        if {![string equal -nocase $node MG]} {
-            fail "XOP drives '$node' from its OUT pin, not MG"
-        }
-        lset tokens [expr {$out_pin + 1}] MG_OPAMP
-        set inn [lindex $tokens [expr {$inn_pin + 1}]]
-        lset tokens [expr {$inn_pin + 1}] INN_OPAMP
-        lappend copy [join $tokens] "VOFFSET INN_OPAMP $inn DC 0 AC 0"
-        incr cut
-        continue
-    }
-    lappend copy $line
-}
-if {$cut != 1} {
-    fail "found $cut instances named XOP in eldref_bgr, expected one"
-}
-set cells [file join $folder loop_cells.spice]
-set channel [open $cells w]
-puts $channel [join $copy \n]
-close $channel
-
-# deck
-# Middlebrook's double injection: vinj in series and iinj into MG, one at a time, with vsense
-# reading the current that leaves the opamp. The operating point of each run comes from a
-# power-up transient integrated by gear, as in the temp bench.
-set deck [file join $folder loop.sp]
-set channel [open $deck w]
-puts $channel [string map [list @HEADER@ $env(SIGNOFF_HEADER) @CELLS@ $cells] {* eldref_bgr loop gain at the mirror gates
-.include @HEADER@
+# closed loop
+# Middlebrook's double injection at the cut: vinj in series from MG to the gates, then iinj
+# into the gates, one at a time. The operating point comes from a power-up transient
+# integrated by gear, as in the temp bench.
+set common [string map [list @HEADER@ [file normalize $env(SIGNOFF_HEADER)] @CELLS@ $cells_path] {.include @HEADER@
 .include @CELLS@
 vdd vdd 0 {vdd}
 vpd pd 0 0
-xdut vdd 0 vref pd mg_opamp mg eldref_bgr_loop
-cl vref 0 1p
-vsense mg_opamp mg_drive 0
-vinj mg mg_drive dc 0 ac 0
-iinj 0 mg dc 0 ac 0
+cl vref 0 1p}]
+set closed [string map [list @COMMON@ $common] {* eldref_bgr loop gain at the gates on MG
+@COMMON@
+xdut vdd 0 vref pd mg mg_load mg_load vb vb_load vb_load eldref_bgr_loop
+vinj mg_load mg dc 0 ac 0
+iinj 0 mg_load dc 0 ac 0
+voffset vb_load vb dc 0 ac 0
 
 .control
 option method=gear
 optran 0 0 0 0.5u 100u 10u
+op
+let vdd_set = @vdd[dc]
+let vdd_op = v(vdd)
+let vref_op = v(vref)
+let mg_op = v(mg)
+echo "vdd_set = $&vdd_set"
+echo "vdd_op = $&vdd_op"
+echo "vref_op = $&vref_op"
+print mg_op
 
-* opamp gain in the running loop, from a small offset at its INN input, with its bias
-* following the mirror gates as in operation
-alter @v.xdut.voffset[acmag] = 1
-ac dec 20 1 100
-let opamp_gain = v(mg) / (v(xdut.vb) - v(xdut.inn_opamp))
-let opamp_db = db(opamp_gain)
-meas ac opamp_10_db find opamp_db at=10
-let opamp_sign = real(opamp_gain[0])
-echo "opamp gain sign at 1 Hz = $&opamp_sign"
-echo "figure gain_db = $&opamp_10_db"
-alter @v.xdut.voffset[acmag] = 0
-
-* voltage injection
 alter @vinj[acmag] = 1
 ac dec 20 1m 1g
-let voltage_ratio = -v(mg_drive) / v(mg)
+let voltage_ratio = -v(mg) / v(mg_load)
 
-* current injection
 alter @vinj[acmag] = 0
 alter @iinj[acmag] = 1
 ac dec 20 1m 1g
-let current_ratio = -i(vsense) / (i(vsense) + 1)
+let to_driver = i(vinj)
+let to_gates = 1 - i(vinj)
 
-* loop gain
-let loop = (ac2.voltage_ratio * current_ratio - 1) / (ac2.voltage_ratio + current_ratio + 2)
+* (Tv Ti - 1) / (Tv + Ti + 2) with Ti = to_driver / to_gates, multiplied out because the
+* gates can take no current at all at low frequency
+let loop = (ac1.voltage_ratio * to_driver - to_gates) / (ac1.voltage_ratio * to_gates + to_driver + 2 * to_gates)
 let loop_db = db(loop)
-let loop_dc_db = loop_db[0]
-let loop_dc_real = real(loop[0])
-echo "return ratio at dc = $&loop_dc_real"
-
-* phase margin
-* The phase is unwrapped from its low-frequency end and shifted so that it starts at 0 or at -180,
-* never at +180, since a loop whose return ratio is negative at DC starts at either.
 let loop_phase = cph(loop) * 180 / pi
-let turns = floor((loop_phase[0] + 270) / 360)
-let loop_phase = loop_phase - 360 * turns
-meas ac crossing when loop_db=0 fall=1
-meas ac crossing_phase find loop_phase at=crossing
-let margin = 180 + crossing_phase
-
-echo "figure loop_gain_db = $&loop_dc_db"
-echo "figure phase_margin_deg = $&margin"
+let return_ratio = real(loop[0])
+echo "return_ratio = $&return_ratio"
+set wr_singlescale
+set wr_vecnames
+wrdata loop.data loop_db loop_phase
 .endc
-.end}]
-close $channel
+.end
+}]
 
-# simulation
-cd $folder
-set log [file join $folder loop.log]
-if {[catch {exec ngspice -b $deck >& $log} message]} {
-    fail "ngspice failed, see $log: $message"
+# held cut
+# MG and the gates are both held at the running MG. The cut's conductance at MG comes with
+# the opamp's own gates held too, and the opamp's output conductance with them following MG.
+# A negative conductance with the gates held is a pole of the opened loop in the right half
+# plane.
+proc held {common opamp_load} {
+    string map [list @COMMON@ $common @OPAMP_LOAD@ $opamp_load] {* eldref_bgr conductance at MG with the gates held
+@COMMON@
+xdut vdd 0 vref pd mg mg_load @OPAMP_LOAD@ vb vb_load vb_load eldref_bgr_loop
+vload mg_load 0 dc {mg_op}
+vdrive mg 0 dc {mg_op} ac 0
+voffset vb_load vb dc 0 ac 0
+
+.control
+op
+let vref_held = v(vref)
+echo "vref_held = $&vref_held"
+
+alter @vdrive[acmag] = 1
+ac lin 1 1m 1m
+let conductance_ns = -real(i(vdrive)) * 1e9
+echo "conductance_ns = $&conductance_ns"
+
+* output current for a rise of INP, with the output held
+alter @vdrive[acmag] = 0
+alter @voffset[acmag] = 1
+ac lin 1 1m 1m
+let transconductance_ns = real(i(vdrive)) * 1e9
+echo "transconductance_ns = $&transconductance_ns"
+.endc
+.end
 }
-set channel [open $log r]
-set output [read $channel]
-close $channel
-foreach line [split $output \n] {
-    if {[regexp {^\s*Error} $line]} {
-        fail "ngspice reported '[string trim $line]', see $log"
+}
+
+# runs
+set runs_folder [file join $folder runs]
+if {[catch {set logs [eldref::ngspice::run_all $runs_folder [dict create closed $closed] 1]} message]} {
+    fail $message
+}
+set log [dict get $logs closed]
+if {[catch {
+    set figures [eldref::ngspice::figures $log {vdd_set vdd_op vref_op return_ratio}]
+    if {![regexp -line {^mg_op\s*=\s*(\S+)\s*$} $log -> mg_op] || ![string is double -strict $mg_op]} {
+        error "no figure 'mg_op' in the ngspice log"
     }
+    set data [eldref::ngspice::columns [file join $runs_folder closed loop.data] {frequency loop_db loop_phase}]
+} message]} {
+    fail "$message, see [file join $runs_folder closed run.log]"
+}
+dict with figures {}
+
+# running point
+if {abs($vdd_op - $vdd_set) > 1e-3} {
+    fail "VDD is $vdd_op V at the operating point against $vdd_set V set; the pseudo-transient did not finish"
+}
+if {$vref_op < 0.5 || $vref_op > 0.7} {
+    fail "VREF is $vref_op V at the operating point, outside 0.5 V to 0.7 V; the block is not running"
+}
+
+set held_runs [dict create held [string map [list {{mg_op}} $mg_op] [held $common mg_load]]]
+if {$opamps == 1} {
+    dict set held_runs opamp [string map [list {{mg_op}} $mg_op] [held $common mg]]
+}
+if {[catch {set logs [eldref::ngspice::run_all $runs_folder $held_runs 1]} message]} {
+    fail $message
+}
+set held_figures {}
+dict for {name log} $logs {
+    if {[catch {dict set held_figures $name [eldref::ngspice::figures $log {vref_held conductance_ns transconductance_ns}]} message]} {
+        fail "$message, see [file join $runs_folder $name run.log]"
+    }
+    set vref_held [dict get $held_figures $name vref_held]
+    if {abs($vref_held - $vref_op) > 1e-3} {
+        fail "VREF is $vref_held V with the cut held against $vref_op V running, see [file join $runs_folder $name run.log]"
+    }
+}
+
+# checks
+set open_conductance [dict get $held_figures held conductance_ns]
+set problems {}
+if {$return_ratio <= 0} {
+    lappend problems "the return ratio at DC is $return_ratio, so the feedback through the cut is positive"
+}
+if {$open_conductance <= 0} {
+    lappend problems "MG has $open_conductance nS with its gates held, so the opened loop has a pole in the right half plane"
+}
+if {[llength $problems] > 0} {
+    fail [join $problems "; "]
+}
+if {[catch {
+    set margins [eldref::loop::margins [dict get $data frequency] [dict get $data loop_db] [dict get $data loop_phase]]
+} message]} {
+    fail "$message, see [file join $runs_folder closed loop.data]"
 }
 
 # figures
-if {[regexp -line {^return ratio at dc = (\S+)$} $output -> ratio]
-        && [string is double -strict $ratio] && $ratio < 0} {
-    puts stderr "loop: the return ratio at MG is $ratio at DC, so the loop through XOP is positive\
-            feedback there; the phase margin is counted from -180 degrees"
+set gain [expr {[dict get $held_figures held transconductance_ns] / $open_conductance}]
+if {$gain <= 0} {
+    fail "the opamp's output falls when INP rises, a gain of $gain with the cut held"
 }
-if {![regexp -line {^opamp gain sign at 1 Hz = (\S+)$} $output -> sign]
-        || ![string is double -strict $sign] || $sign <= 0} {
-    fail "the opamp's output does not rise with INP at 1 Hz, see $log"
-}
-foreach name {gain_db loop_gain_db phase_margin_deg} {
-    if {![regexp -line "^figure $name = (\\S+)\$" $output -> value]
-            || ![string is double -strict $value] || !($value == $value)
-            || abs($value) > 1e30} {
-        fail "no figure $name in $log"
-    }
-    puts "$name = $value"
+puts "moved_gates = [llength $moved]"
+puts "return_ratio = $return_ratio"
+puts "loop_gain_db = [format %.3f [expr {20 * log10($return_ratio)}]]"
+puts "phase_margin_deg = [format %.3f [dict get $margins phase_margin_deg]]"
+puts "gain_margin_db = [format %.3f [dict get $margins gain_margin_db]]"
+puts "crossover_khz = [format %.4g [expr {[dict get $margins crossover_hz] / 1e3}]]"
+puts "gain_db = [format %.3f [expr {20 * log10($gain)}]]"
+puts "open_conductance_ns = [format %.4g $open_conductance]"
+if {$opamps == 1} {
+    puts "opamp_conductance_ns = [format %.4g [dict get $held_figures opamp conductance_ns]]"
+} else {
+    puts stderr "loop: eldref_bgr holds $opamps instances of eldref_opamp, so the opamp's own output\
+            conductance cannot be told apart in this netlist and is not printed"
 }

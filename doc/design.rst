@@ -443,100 +443,197 @@ The budget's three sigma of 13.51 mV is 0.93 times the 14.47 mV of the 40-sample
 Loop
 ~~~~
 
-The loop bench, benches/loop.tcl, is a command bench of signoff. It cuts the opamp's output from MG in a copy of the schematic netlist, measures the return ratio there by Middlebrook's double injection, and prints loop_gain_db and phase_margin_deg. It also puts a source in series with the opamp's INN input and prints gain_db, the opamp's gain at 10 Hz with its bias following the mirror gates as in operation, and it fails when the output does not rise with INP. The bench runs on the schematic only, through ``signoff sim signoff/eldref_bgr.toml loop --schematic``. The design targets are 66 dB of opamp gain and 45° of phase margin.
+The loop bench, benches/loop.tcl, is a command bench of signoff. It opens the loop at the gates on MG, where the opened loop has no pole in the right half plane. Every transistor gate on MG moves to a load node of its own, the mirror gates of MA, MB, M4 and ML as well as the opamp's own fold sources MF1 and MF2 and its cascode-bias source MPNC. The drains on MG stay on the source side, that is the opamp's cascoded output MFC2 and MNC2, the start-up pull-down MKM, the power-down switch MPDM and Cc. The bench finds the gates by reading the netlist it is given, in eldref_bgr and in every subcircuit below it, so the same bench runs on a flat extracted netlist. The gates on VB, the opamp's INP, move the same way behind a source that sets an offset for the opamp's gain.
 
-The table below is the output of ``make loop`` on the committed schematic, each corner at its own temperature and at both supply ends.
+The bench compares the moved gate width of each transistor model and length with that of the schematic netlist named by its option -schematic, and fails on any difference. Width rather than a count of devices is compared, because the layout splits a device into fingers. In the schematic eight gates move, seven on MG and one on VB.
+
+The bench runs three ngspice decks, one after the other.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Deck
+     - Circuit
+     - Gives
+   * - closed
+     - the cut closed by a source of 0 V, the operating point from a power-up transient integrated by gear
+     - the running point, and the return ratio by Middlebrook's double injection from 1 mHz to 1 GHz at 20 points a decade
+   * - held
+     - MG and every moved gate held at the running MG
+     - open_conductance_ns at MG, and the opamp's output current for a rise of INP, which divided by that conductance gives gain_db
+   * - opamp
+     - MG and the core's gates held, the opamp's own gates following MG
+     - opamp_conductance_ns, the opamp's own output conductance with its inputs and NB held at the running point
+
+The phase margin is read where the loop gain first falls through 0 dB, and the gain margin where the phase, unwrapped from 1 mHz, first falls through -180°. Both are interpolated on a logarithmic frequency axis.
+
+The bench fails, and prints no margin, in each of these cases.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Reason
+   * - VDD more than 1 mV from its set value, or VREF outside 0.5 V to 0.7 V, at the running point
+     - the pseudo-transient did not finish, or the block is not running
+   * - VREF of a held deck more than 1 mV from the running VREF
+     - the held cut is not the running point
+   * - a return ratio at DC of zero or below
+     - the feedback through the cut is positive
+   * - a conductance at MG of zero or below with its gates held
+     - the opened loop has a pole in the right half plane
+   * - moved gates that differ from the schematic's, or no gate on MG
+     - the cut is not the schematic's
+   * - a phase that does not start within 90° of 0, a loop gain that never falls through 0 dB, or a phase that never reaches -180° below 1 GHz
+     - no margin can be read
+
+The opamp alone has a negative output conductance at tt and ff, -11.8 nS at tt, 27 °C and 1.8 V and -16.5 nS at ff, 125 °C and 1.95 V, because its fold sources take their gate from its own output. The opamp alone therefore latches. The main loop outweighs that conductance by 100 to 1800 times. At tt the return ratio of 20 217 times the 1.07 nS at MG gives 21.6 µS against the opamp's -11.8 nS, and no closed-loop run shows the latch. Cut at the opamp's output pin, the loop would open onto a pole in the right half plane, which is why the bench cuts at the gates.
+
+The table below is the output of ``make loop`` on the committed schematic, each corner at its own temperature and at both supply ends. Every corner has negative feedback at DC and a positive conductance at MG with the gates held. The phase margin is 71.4° to 83.4° and the gain margin 23.5 dB to 26.3 dB. The opamp's gain with its own gates held, 70.5 dB to 83.4 dB, meets the design target of 66 dB.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
      - VDD
-     - gain_db
-     - loop_gain_db
+     - return_ratio
      - phase_margin_deg
+     - gain_margin_db
+     - gain_db
+     - open_conductance_ns
+     - opamp_conductance_ns
    * - tt
      - 1.4 V
-     - 72.3
-     - 66.5
-     - 68.2
+     - 15219
+     - 77.2
+     - 25.1
+     - 78.7
+     - 1.43
+     - 10.3
    * - tt
      - 1.95 V
-     - 70.6
-     - 61.4
-     - 68.3
+     - 20608
+     - 78.2
+     - 25.1
+     - 81.7
+     - 1.02
+     - -18.6
    * - ss
      - 1.4 V
-     - 73.2
-     - 57.8
-     - 65.1
+     - 11259
+     - 71.7
+     - 23.9
+     - 74.1
+     - 2.79
+     - 40.3
    * - ss
      - 1.95 V
-     - 69.6
-     - 65.7
-     - 65.1
+     - 21510
+     - 71.8
+     - 23.9
+     - 79.7
+     - 1.47
+     - -16.4
    * - ff
      - 1.4 V
-     - 71.1
-     - 73.8
-     - 70.7
+     - 16879
+     - 83.0
+     - 26.0
+     - 81.6
+     - 0.84
+     - -2.9
    * - ff
      - 1.95 V
-     - 70.4
-     - 58.7
-     - 70.7
+     - 20726
+     - 83.1
+     - 25.9
+     - 83.4
+     - 0.69
+     - -16.5
    * - sf
      - 1.4 V
+     - 8248
+     - 71.9
+     - 23.7
      - 71.5
-     - 57.2
-     - 65.1
+     - 4.20
+     - 48.2
    * - sf
      - 1.95 V
-     - 69.8
-     - 65.4
-     - 65.0
+     - 21539
+     - 71.6
+     - 23.7
+     - 79.8
+     - 1.63
+     - -18.7
    * - fs
      - 1.4 V
-     - 70.6
-     - 73.7
-     - 70.9
+     - 17006
+     - 83.2
+     - 26.3
+     - 81.6
+     - 0.73
+     - -2.6
    * - fs
      - 1.95 V
-     - 69.8
-     - 58.7
-     - 70.9
+     - 20458
+     - 83.2
+     - 26.3
+     - 83.2
+     - 0.61
+     - -14.4
    * - ss_rlow
      - 1.4 V
+     - 16194
+     - 83.3
+     - 26.0
+     - 81.3
+     - 0.89
+     - -1.2
+   * - ss_rlow
+     - 1.95 V
+     - 20226
+     - 83.4
+     - 26.0
+     - 83.2
+     - 0.72
+     - -15.5
+   * - sf_rlow
+     - 1.4 V
+     - 7320
+     - 71.9
+     - 23.6
+     - 70.5
+     - 5.46
+     - 57.9
+   * - sf_rlow
+     - 1.95 V
+     - 21664
+     - 71.7
+     - 23.5
+     - 79.9
+     - 1.86
+     - -19.5
+   * - ff_rhigh
+     - 1.4 V
+     - 13006
      - 71.4
-     - 81.5
-     - 71.2
-   * - ss_rlow
-     - 1.95 V
-     - 70.4
-     - 59.4
-     - 71.0
-   * - sf_rlow
-     - 1.4 V
-     - 71.3
-     - 56.8
-     - 65.1
-   * - sf_rlow
-     - 1.95 V
-     - 70.1
-     - 66.3
-     - 64.9
-   * - ff_rhigh
-     - 1.4 V
-     - 72.9
-     - 59.4
-     - 64.9
+     - 24.0
+     - 75.3
+     - 2.37
+     - 32.8
    * - ff_rhigh
      - 1.95 V
-     - 69.4
-     - 63.7
-     - 64.9
+     - 22245
+     - 71.4
+     - 24.0
+     - 79.9
+     - 1.40
+     - -20.3
 
-The return ratio at MG is very large at DC and its sign follows the corner. At each corner's own supply it is -1849 at tt and negative at ff, fs and ss_rlow, and +777 at ss and positive at sf, sf_rlow and ff_rhigh (``signoff sim`` of the loop bench). The fold sources take their gate from the opamp's own output, which leaves the opamp alone with MG cut an output conductance near zero whose sign moves with the process. The bench unwraps the phase from its low-frequency end and counts the margin from 0° or -180°, whichever the loop starts at. No Nyquist plot was run, and a step response stands in as a second simulation. In ``make studies``, studies/loop_step.tcl steps 20 nA into MG of the running schematic, and MG settles with 0.51% overshoot at tt, 27 °C and 1.8 V, 4.13% at sf, -40 °C and 1.4 V and none at fs, 125 °C and 1.4 V, as the 65° to 71° of margin lead one to expect.
+The second window's schematic, through ``signoff sim signoff/eldref_bgr_1v62_1v95.toml loop --schematic`` at tt, ss, sf, sf_rlow and ff_rhigh and both supply ends, gave 73.2° to 79.2° of phase margin, 23.3 dB to 24.7 dB of gain margin and 77.0 dB to 80.3 dB of opamp gain, with a positive conductance at MG everywhere.
+
+tests/loop.test checks the bench against a hand calculation. A stand-in for eldref_bgr made of level-1 followers without output conductance and of ideal transconductors gives a loop of 1000 with real poles at 1 kHz, 2 MHz and 20 MHz. By hand the phase margin is 63.01° and the gain margin 26.85 dB, and the bench prints 63.00° and 26.85 dB, with 40 dB of opamp gain and 10 nS at MG as the stand-in's resistors set them. The same stand-in with positive feedback at DC fails, a conductance of -0.1 nS at MG fails and +0.1 nS passes, VREF of 0.498 V and 0.705 V fail and 0.504 V and 0.699 V pass. A flat copy of the schematic netlist moves the same eight gates and gives the same margins as the hierarchical one at tt. In ``make studies``, studies/loop_step.tcl steps 20 nA into MG of the running schematic as a second simulation, and MG settles with 0.51% overshoot at tt, 27 °C and 1.8 V, 4.13% at sf, -40 °C and 1.4 V and none at fs, 125 °C and 1.4 V.
 
 Start-up benches
 ~~~~~~~~~~~~~~~~

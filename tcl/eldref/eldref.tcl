@@ -5,7 +5,7 @@ namespace eval eldref {
     variable library [file dirname [file normalize [info script]]]
 }
 
-foreach part {spec equations ngspice tables sizing mismatch null window settle} {
+foreach part {spec equations ngspice tables sizing mismatch null window settle loop} {
     source [file join $eldref::library $part.tcl]
 }
 

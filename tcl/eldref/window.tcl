@@ -330,11 +330,10 @@ proc eldref::window::configuration {name limits folder source} {
         }
         lappend lines ""
     }
-    foreach {bench command} {
-        startup "tclsh benches/startup.tcl"
-        startup_mc "tclsh benches/startup.tcl -window 0.55 0.65 -state ramp"
-        loop "tclsh benches/loop.tcl"
-    } {
+    foreach {bench command} [list \
+        startup "tclsh benches/startup.tcl" \
+        startup_mc "tclsh benches/startup.tcl -window 0.55 0.65 -state ramp" \
+        loop "tclsh benches/loop.tcl -schematic $folder/netlist/eldref_bgr.spice"] {
         lappend lines {[[bench]]} "name = \"$bench\"" "command = \"$command\"" {cell = "eldref_bgr"} ""
     }
     set lines [lrange $lines 0 end-1]
