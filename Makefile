@@ -23,7 +23,7 @@ CELLS = $(ARRAYS) eldref_opamp eldref_bgr
 WINDOWS = $(basename $(notdir $(wildcard spec/*.yaml)))
 ENGINE = bin/eldref $(wildcard tcl/eldref/*.tcl)
 
-.PHONY: all windows layouts netlists schematics sizing check-sizing test check-layout check-mismatch signoff loop studies crossings clean
+.PHONY: all windows layouts netlists schematics sizing check-sizing test check-layout signoff loop studies crossings clean
 
 all: layouts netlists windows
 
@@ -131,11 +131,6 @@ build/eldref_bgr/mag/eldref_pnp_array.mag: build/eldref_bgr/gds/eldref_pnp_array
 test: all check-sizing
 	tclsh tests/all.tcl
 
-# stands in for the mismatch row, whose statistic signoff judges as mean plus and minus 3 sigma
-check-mismatch: build/eldref_bgr/netlist/eldref_bgr.spice $(OTHER_WINDOWS:%=build/%/built)
-	bin/eldref mismatch $<
-	for window in $(OTHER_WINDOWS); do bin/eldref mismatch build/$$window/netlist/eldref_bgr.spice || exit 1; done
-
 signoff: all
 	signoff run signoff/eldref_bgr.toml
 
@@ -163,7 +158,7 @@ crossings: build/eldref_bgr/netlist/eldref_bgr.spice $(OTHER_WINDOWS:%=build/%/b
 # Each study writes into a part file that is renamed only when it exits cleanly, so that a
 # failing study fails make instead of hiding behind tee.
 studies: build/studies/resistor_tc.out build/studies/loop_step.out build/studies/offset_startup.out build/studies/noise.out \
-	build/studies/mismatch_budget.out
+	build/studies/mismatch_budget.out build/studies/temp_steps.out
 
 build/studies/loop_step.out: studies/loop_step.tcl build/eldref_bgr/netlist/eldref_bgr.spice
 	@mkdir -p build/studies
@@ -174,6 +169,13 @@ build/studies/loop_step.out: studies/loop_step.tcl build/eldref_bgr/netlist/eldr
 build/studies/noise.out: studies/noise.tcl build/eldref_bgr/netlist/eldref_bgr.spice tcl/eldref/ngspice.tcl
 	@mkdir -p build/studies
 	tclsh studies/noise.tcl > $@.part
+	mv $@.part $@
+	cat $@
+
+# the temp bench at 5, 2.5 and 1 C steps, design review finding K1, about 6 minutes of one core
+build/studies/temp_steps.out: studies/temp_steps.tcl benches/temp.sp build/eldref_bgr/netlist/eldref_bgr.spice
+	@mkdir -p build/studies
+	tclsh studies/temp_steps.tcl > $@.part
 	mv $@.part $@
 	cat $@
 

@@ -11,7 +11,15 @@ option method=gear
 optran 0 0 0 0.5u 60u 10u
 dc vdd 1.4 1.95 0.05
 
-let dvref_mv = (vecmax(v(vref)) - vecmin(v(vref))) * 1e3
-echo "dvref_mv = $&dvref_mv"
+* every point checked as in the temp bench, VDD against the swept value
+let vdd_error = vecmax(abs(v(vdd) - "v-sweep"))
+let vref_low = vecmin(v(vref))
+let vref_high = vecmax(v(vref))
+if vdd_error < 1e-3 and vref_low > 0.5 and vref_high < 0.7
+  let dvref_mv = (vref_high - vref_low) * 1e3
+  echo "dvref_mv = $&dvref_mv"
+else
+  echo "no line figure: VDD is up to $&vdd_error V off the swept value, VREF runs from $&vref_low V to $&vref_high V"
+end
 .endc
 .end

@@ -20,12 +20,15 @@ noise v(vref) vdd lin 1 1k 1k
 * The noise operating point is kept as plot op1, and the figure is printed only when that
 * point is the running state and the density is a positive number, so a run in the zero-current
 * or high state fails for want of its figure instead of passing with a low one.
+let supply = @vdd[dc]
+let vdd_op = op1.v(vdd)
 let vref_op = op1.v(vref)
+let vdd_error = abs(vdd_op - supply)
 let vn_1k_uv = onoise_spectrum * 1e6
-if vref_op > 0.57 and vref_op < 0.63 and vn_1k_uv > 0
+if vdd_error < 1e-3 and vref_op > 0.5 and vref_op < 0.7 and vn_1k_uv > 0
   echo "vn_1k_uv = $&vn_1k_uv"
 else
-  echo "no noise figure: VREF at the noise operating point is $&vref_op V, density $&vn_1k_uv uV/rtHz"
+  echo "no noise figure: VDD at $&vdd_op V and VREF at $&vref_op V at the noise operating point, density $&vn_1k_uv uV/rtHz"
 end
 .endc
 .end

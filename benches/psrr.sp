@@ -8,10 +8,21 @@ cl vref 0 1p
 * operating point from a power-up transient integrated by gear, as in the temp bench
 option method=gear
 optran 0 0 0 0.5u 100u 10u
+option keepopinfo
 alter @vdd[acmag] = 1
 ac lin 1 1k 1k
 
+* The ac operating point is kept as plot op1. A pseudo-transient cut short leaves VREF low
+* there with a plausible rejection, so the figure is printed only at the running state.
+let supply = @vdd[dc]
+let vdd_op = op1.v(vdd)
+let vref_op = op1.v(vref)
+let vdd_error = abs(vdd_op - supply)
 let psrr_1k_db = -db(v(vref))
-echo "psrr_1k_db = $&psrr_1k_db"
+if vdd_error < 1e-3 and vref_op > 0.5 and vref_op < 0.7
+  echo "psrr_1k_db = $&psrr_1k_db"
+else
+  echo "no psrr figure: VDD at $&vdd_op V and VREF at $&vref_op V at the ac operating point, rejection $&psrr_1k_db dB"
+end
 .endc
 .end

@@ -12,10 +12,17 @@ cl vref 0 1p
 optran 1 1 1 0 1u 0
 alter vpd dc = 1.8
 op
+let supply = @vdd[dc]
+let vdd_pd = v(vdd)
+let vdd_error = abs(vdd_pd - supply)
 let idd_pd_ua = -i(vdd) * 1e6
 let vref_pd_mv = v(vref) * 1e3
-echo "idd_pd_ua = $&idd_pd_ua"
-echo "vref_pd_mv = $&vref_pd_mv"
+if vdd_error < 1e-3
+  echo "idd_pd_ua = $&idd_pd_ua"
+  echo "vref_pd_mv = $&vref_pd_mv"
+else
+  echo "no power-down figures: VDD at $&vdd_pd V against $&supply V"
+end
 
 * running
 * A plain operating point can settle in the false high state, so this one comes from a power-up
@@ -24,7 +31,15 @@ alter vpd dc = 0
 option method=gear
 optran 0 0 0 0.5u 100u 10u
 op
+let supply = @vdd[dc]
+let vdd_run = v(vdd)
+let vref_run = v(vref)
+let vdd_error = abs(vdd_run - supply)
 let idd_ua = -i(vdd) * 1e6
-echo "idd_ua = $&idd_ua"
+if vdd_error < 1e-3 and vref_run > 0.5 and vref_run < 0.7
+  echo "idd_ua = $&idd_ua"
+else
+  echo "no supply figure: VDD at $&vdd_run V and VREF at $&vref_run V, supply current $&idd_ua uA"
+end
 .endc
 .end

@@ -14,8 +14,19 @@ option method=gear
 optran 0 0 0 0.5u 60u 10u
 dc temp -40 125 5
 
-let spread = vecmax(v(vref)) - vecmin(v(vref))
-let tc_ppm = spread / 0.6 / 165 * 1e6
-echo "tc_ppm = $&tc_ppm"
+* A pseudo-transient that fails leaves its point at the zero state, with VDD at 0 V, and the
+* sweep goes on. The figure is printed only when every point has VDD at its set value and a
+* running VREF, so a dead or unsettled point fails the row for want of a figure.
+let supply = @vdd[dc]
+let vdd_error = vecmax(abs(v(vdd) - supply))
+let vref_low = vecmin(v(vref))
+let vref_high = vecmax(v(vref))
+if vdd_error < 1e-3 and vref_low > 0.5 and vref_high < 0.7
+  let spread = vref_high - vref_low
+  let tc_ppm = spread / 0.6 / 165 * 1e6
+  echo "tc_ppm = $&tc_ppm"
+else
+  echo "no tc figure: VDD is up to $&vdd_error V off its set value, VREF runs from $&vref_low V to $&vref_high V"
+end
 .endc
 .end

@@ -401,7 +401,7 @@ The figures below come from ``signoff run signoff/eldref_bgr.toml`` on the commi
 
 The second window, judged by ``signoff run signoff/eldref_bgr_1v62_1v95.toml`` at its own corners and supplies, gave 21.4 to 24.3 ppm/°C, 0.07 mV to 0.42 mV of line change over 1.62 V to 1.95 V, 52.7 dB to 66.4 dB of PSRR, 13.0 µA to 20.0 µA of supply current, start-up within 46.5 µs and 31.8 µs in the mismatch samples, VREF of 0.598 V to 0.603 V, the same power-down figures and 1.00 µV/√Hz to 1.42 µV/√Hz of noise, all on the schematic.
 
-The mismatch row is judged by signoff as the mean plus and minus three sigma of VREF against its limit of 0.025 V, which a 0.6 V reference can never meet, so it stands open with a reason that starts with 'tool:'. ``make check-mismatch`` stands in. It runs the same 40 fixed seeds of the kit's mismatch models at tt, 27 °C and 1.8 V, each VREF after a supply ramp, and gave VREF from 0.5939 V to 0.6131 V with three sigma of 14.47 mV. The second window's schematic gave 13.49 mV.
+The mismatch row is judged by signoff as the sigma of VREF over 40 fixed seeds of the kit's mismatch models at tt, each from the dc bench after a supply ramp. Its limit of 8.33 mV of sigma is the specification's 25 mV of three sigma. ``signoff sim signoff/eldref_bgr.toml dc --schematic --corner tt --samples 40`` gave sigma = 4.82 mV, with VREF from 0.5939 V to 0.6131 V, and the second window's schematic gave 4.50 mV.
 
 Mismatch budget
 ~~~~~~~~~~~~~~~
@@ -711,7 +711,7 @@ A study outside the rows repeats the start-up bench with a voltage source in ser
 Noise
 ~~~~~
 
-The noise bench, benches/noise.sp, prints vn_1k_uv, the noise density of VREF at 1 kHz, from a noise analysis about the running state. Its operating point comes from a power-up transient integrated by gear, as in the temp bench, because the noise analysis takes the flicker and shot noise of each PNP from its base current at that point. The bench prints no figure unless VREF at that operating point lies between 0.57 V and 0.63 V and the density is a positive number. The stretch row of 1 µV/√Hz is missed at every corner of both windows, with 1.12 µV/√Hz at tt and 1.42 µV/√Hz at sf, 27 °C and 1.4 V (``signoff sim`` of the noise bench on the schematic).
+The noise bench, benches/noise.sp, prints vn_1k_uv, the noise density of VREF at 1 kHz, from a noise analysis about the running state. Its operating point comes from a power-up transient integrated by gear, as in the temp bench, because the noise analysis takes the flicker and shot noise of each PNP from its base current at that point. The bench prints no figure unless its operating point passes the check of section Comparisons and the density is a positive number. The stretch row of 1 µV/√Hz is missed at every corner of both windows, with 1.12 µV/√Hz at tt and 1.42 µV/√Hz at sf, 27 °C and 1.4 V (``signoff sim`` of the noise bench on the schematic).
 
 In ``make studies``, studies/noise.tcl repeats the analysis at tt, 27 °C and 1.8 V and lists each group of devices with its density at VREF, its share of the noise power and the flicker part of that share.
 
@@ -766,6 +766,28 @@ Comparisons
 tests/core.test compares two figures that signoff does not simulate again with the engine's sizing. VREF of the schematic at tt, 27 °C and 1.8 V is 0.60200 V against 0.60183 V from the Banba equation with the fitted VF, the simulated ΔVF and the sized resistors. A step of ±1 mV in series with the opamp's INN input moves VREF by 5.87 mV per mV against the engine's offset gain R4/(ZB - ZA) of 5.86 (design review finding R11).
 
 Every bench that needs the running state finds it with a power-up transient of ngspice, integrated by gear. A trapezoidal transient can end away from a DC solution. At ff, -40 °C and 1.95 V the supply bench read 21.09 µA after it, against 19.70 µA with gear and from a Newton solve seeded with the transient's node voltages. Each point of the line bench costs a whole transient, so the bench takes twelve points across the window. At all 24 corners and temperatures of the default window the twelve points gave the same dvref_mv as a sweep in steps of 10 mV within 0.1 µV.
+
+A pseudo-transient that fails or ends too early leaves its operating point without notice, at the zero state with VDD at 0 V or with the core still starting. The temp, line, psrr, supply and noise benches therefore print a figure only where VDD lies within 1 mV of its set value, or of the swept value in the line bench, and VREF lies between 0.5 V and 0.7 V, at every point of a sweep. Otherwise a bench prints a line that begins with "no" and names VDD and VREF, and signoff fails the row at that corner for want of its figure. The power-down point of the supply bench checks VDD alone. The loop bench makes the same check on its own decks.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case, from tests/bench.test
+     - Result
+   * - stand-in core with VREF 0.4999 V or 0.7001 V
+     - every bench withholds its figure
+   * - stand-in core with VREF 0.5001 V or 0.6999 V
+     - every bench prints its figure
+   * - VDD at 0 V at the first, a middle or the last point of the temp or line sweep
+     - temp and line withhold their figures
+   * - VDD 1.1 mV low, at one point or throughout
+     - temp, psrr, supply and noise withhold their figures
+   * - VDD 0.9 mV low
+     - every bench prints its figure
+   * - the core at tt, 27 °C and 1.8 V with the pseudo-transient cut at 12 µs
+     - every bench withholds its figure, with VREF near 0.32 V, where psrr would have read 53.0 dB and supply 9.77 µA
+
+The same stand-in gives the hand values of each figure, 1.667 ppm/°C for 165 µV over 165 °C at 0.6 V, 0.55 mV for 1 mV/V over 0.55 V, 60.0 dB for 1 mV/V, 10 µA for 1.8 V over 180 kΩ, and 4.07 nV/√Hz for 1 kΩ at 27 °C. In ``make studies``, studies/temp_steps.tcl runs the temp bench at 5, 2.5 and 1 °C steps and fails when the three figures differ by more than 0.2 ppm/°C. They agreed to the fourth decimal, 21.8882 ppm/°C at tt and 1.8 V and 24.9434 ppm/°C at sf_rlow and 1.4 V (design review finding K1).
 
 Supply windows
 --------------

@@ -21,7 +21,7 @@ First review
      - At tt and 27 °C the mirror gates move 0.55 V over the supply window. An opamp with a plain NMOS mirror load gives 45 to 50 dB, so VREF moves 8.7 mV and PSRR at 1 kHz is 30 to 36 dB.
      - serious
      - Folded cascode with a low-voltage cascoded NMOS mirror, at least 66 dB at every corner, output reaching 0.16 V at sf, -40 °C and 1.4 V.
-     - Rows line and psrr at every corner and every point of their ``at`` lists in ``signoff run``, met on the schematic with 0.57 mV and 53.0 dB at worst. The loop bench prints the opamp's gain in the loop, 69.4 dB to 73.2 dB over every corner and supply end in ``make loop``. In ``make crossings`` VREF stays between 0.598 V and 0.601 V at all 40 crossings of process, temperature end, supply end and passives of each window, and the psrr bench gives 46.2 dB at sf, -40 °C and 1.35 V.
+     - Rows line and psrr at every corner and every point of their ``at`` lists in ``signoff run``, met on the schematic with 0.57 mV and 53.0 dB at worst. The loop bench prints the opamp's gain with its own fold gates held at the running point, 70.5 dB to 83.4 dB over every corner and supply end in ``make loop``. In ``make crossings`` VREF stays between 0.598 V and 0.601 V at all 40 crossings of process, temperature end, supply end and passives of each window, and the psrr bench gives 46.2 dB at sf, -40 °C and 1.35 V.
    * - R2
      - With R3 of 4 units one unit of R2 moves the slope by 22 µV/K, so a null on rounded counts never reaches 1 µV/K and the loop errs after 8 passes.
      - serious
@@ -36,7 +36,7 @@ First review
      - With xhigh_po strips, 150 µm² mirrors and small fold loads the untrimmed 3σ of VREF is about 42 mV against the 25 mV row.
      - serious
      - Budget from the kit's mismatch coefficients with an offset gain of 5.8, res_high_po, 720 µm² mirrors and opamp loads of 400 µm² or more.
-     - Stage 1 places Q1 and Q8 in common centroid, checked by guard_ring-3.2 to 3.4, and interdigitates the resistors. The schematic gives three sigma of 14.47 mV over the row's 40 seeds in ``make check-mismatch``, which stands in for the row while signoff judges its statistic as mean plus and minus three sigma. In ``make studies``, studies/mismatch_budget.tcl builds the budget from the kit's coefficients for the sizes in use, 13.51 mV of three sigma, and checks each group by a Monte Carlo of that group alone. Stage 6 adds the 500-sample run.
+     - Stage 1 places Q1 and Q8 in common centroid, checked by guard_ring-3.2 to 3.4, and interdigitates the resistors. signoff judges the row as the sigma of the 40 seeds, and the schematic gives σ = 4.82 mV against 8.33 mV, 14.47 mV of three sigma. In ``make studies``, studies/mismatch_budget.tcl builds the budget from the kit's coefficients for the sizes in use, 13.51 mV of three sigma, and checks each group by a Monte Carlo of that group alone. Stage 6 adds the 500-sample run.
    * - R5
      - A sense stage fed from the core current is dead in the zero-current state, so the start-up device never turns on.
      - serious
@@ -176,7 +176,7 @@ The probe built the plan's core once at transistor level before the design. P2 a
      - 40 samples of the probe core give 3σ = 20.9 mV against a budget of 16 mV, because the fold sources and the pair were small.
      - serious
      - Twice the area in four groups.
-     - The sizes start from twice the probe's area: mirror legs of 240/6, fold sources of 94/8, an input pair of 128/2.8 and an NMOS mirror of 80/12. ``make check-mismatch`` gives three sigma of 14.47 mV, and studies/mismatch_budget.tcl gives 4.50 mV of σ from the kit's coefficients against 4.70 mV from group Monte Carlo runs, with the mirror legs and the fold sources the largest groups.
+     - The sizes start from twice the probe's area: mirror legs of 240/6, fold sources of 94/8, an input pair of 128/2.8 and an NMOS mirror of 80/12. signoff's mismatch row gives σ = 4.82 mV on the schematic, 14.47 mV of three sigma, and studies/mismatch_budget.tcl gives 4.50 mV of σ from the kit's coefficients against 4.70 mV from group Monte Carlo runs, with the mirror legs and the fold sources the largest groups.
    * - P10
      - An operating point of the resized core lands with VB at 1.76 V and VREF at 1.79 V in 13 of 40 mismatch samples.
      - serious
@@ -209,7 +209,7 @@ Later reviews
      - Operating-point benches can land in the high state, which gives a 3σ of 1.69 V over 40 samples and about 12 000 ppm/°C at one temperature point.
      - serious
      - The dc bench starts from the settled state of a supply ramp and the temp bench from the point before. The start-up bench holds the high state at every corner.
-     - benches/dc.sp reads VREF at the end of a 150 µs transient from a 10 µs ramp. ngspice solves each point of a temperature sweep afresh, so benches/temp.sp finds every point by a power-up transient. ``make check-mismatch`` reports every sample, and all 40 lie inside 0.55 V to 0.65 V. State high of the start-up bench leaves the high state at every corner of both windows.
+     - benches/dc.sp reads VREF at the end of a 150 µs transient from a 10 µs ramp. ngspice solves each point of a temperature sweep afresh, so benches/temp.sp finds every point by a power-up transient. The mismatch row's 40 samples of the dc bench all lie inside 0.5939 V to 0.6131 V. State high of the start-up bench leaves the high state at every corner of both windows.
    * - V2
      - A full-size bias leg breaks the supply current row at ss with low passives, -40 °C and 1.95 V, 24.8 µA to 25.2 µA against 25 µA.
      - serious
@@ -224,9 +224,94 @@ Later reviews
      - A mirror of 170/8.5 keeps the gate at 0.177 V, and 226/6.4 was never simulated.
      - minor
      - The sizing meets both rules, and the Monte Carlo and the 1.35 V PSRR run are repeated on the chosen size.
-     - The engine chose 240/6, with the gate at 0.213 V at sf and -40 °C and 1440 µm² a device. On that size ``make check-mismatch`` gives 3σ = 14.47 mV over 40 samples, the mirror legs 3.08 mV of σ in the budget study, and ``make crossings`` gives 46.2 dB of PSRR at sf, -40 °C and 1.35 V.
+     - The engine chose 240/6, with the gate at 0.213 V at sf and -40 °C and 1440 µm² a device. On that size signoff's mismatch row gives σ = 4.82 mV over 40 samples, the mirror legs 3.08 mV of σ in the budget study, and ``make crossings`` gives 46.2 dB of PSRR at sf, -40 °C and 1.35 V.
    * - V6
      - Tool-written limits keep 1.8 V, so a window of 1.85 V to 1.95 V would be judged below its low end.
      - minor
      - The tt corner and the middle supply of row tc are 1.8 V clamped into the window.
      - Test window-* for windows of 1.70 V and 1.85 V to 1.95 V.
+
+Review of the schematic core and of the layout plan
+---------------------------------------------------
+
+Issue numbers in the last column name the issue of the tracker that will add the cover.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - M1
+     - signoff's statistic "3sigma" holds mean minus and plus three sigma of dc.vref_v against 0.025 V, which a 0.6 V output fails for any spread.
+     - serious
+     - The locked row reads statistic "sigma" with a limit of 8.33 mV. The 'tool:' rows and ``make check-mismatch`` are gone.
+     - Row mismatch of both windows in ``signoff run``, σ = 4.82 mV and 4.50 mV on the schematic. The tool's limits writer writes the same row for any window, checked against the locked file by window-2.1 and window-2.2.
+   * - M2
+     - Cut at the opamp's output pin, the loop at tt opens onto a pole in the right half plane, and a margin counted from -180° would pass a loop with positive feedback at DC.
+     - serious
+     - The loop bench cuts at every gate on MG, prints the gain margin, and fails on positive feedback at DC or a negative conductance at MG with the gates held.
+     - Tests loop-1.1 to 1.4 against the hand calculation of a three-pole stand-in, loop-2.1 with positive feedback at DC, loop-2.2 and 2.3 with -0.1 nS and +0.1 nS at MG. ``make loop`` gives negative feedback and a positive conductance at MG at every corner and supply end, with 71.4° to 83.4° of phase margin and 23.5 dB to 26.3 dB of gain margin.
+   * - M3
+     - The opamp alone latches, with 0.2 mV of hysteresis at tt, because its fold sources are gated from its output.
+     - minor
+     - None in the circuit. The loop bench prints the opamp's own output conductance, and the design notes state it.
+     - ``make loop`` prints opamp_conductance_ns at every corner, -11.8 nS at tt, 27 °C and 1.8 V and -16.5 nS at ff, 125 °C and 1.95 V. doc/design.rst, section Loop, states the latch and the loop's margin over it.
+   * - M4
+     - Release of PD at ss, 125 °C and 1.4 V settles at 47.4 µs on the schematic against 50 µs.
+     - serious once the layout exists
+     - A faster start-up with at least 10 µs to spare in every window, the bench unchanged.
+     - Issue 14.
+   * - M5
+     - CI took 2827 s on 2 cores before any extracted bench.
+     - serious for the whole layout
+     - Short forms of benches in CI only where a recorded run shows the same figure within a tenth of the row's margin.
+     - Issue 17.
+   * - M6
+     - The CACE path, the Tcl runner, the NumPy recompute, the LEF, the Verilog-A model, the datasheet and the 500-sample target were missing and not listed.
+     - minor
+     - A project row for each in signoff/pending.
+     - The rows eldref:deliverable:* in signoff/pending, which issues 18 and 19 close.
+   * - K1
+     - The temp sweep at 1 °C steps left a point with VDD at 0 V and printed 6062 ppm/°C, and a cut-short pseudo-transient let psrr and supply print passing figures at VREF of 0.329 V.
+     - serious
+     - Every bench that takes an operating point checks VDD within 1 mV of its set value and VREF between 0.5 V and 0.7 V, at every point of a sweep, before it prints a figure.
+     - Tests bench-2.1.1 to bench-4.7 run the temp, line, psrr, supply and noise benches on a stand-in core with VREF 0.1 mV either side of each bound, a sweep end 10 µV outside in both orders, VDD at 0 V at the first, a middle and the last point of a sweep, and VDD 1.1 mV and 0.9 mV low, and tests bench-6.1 to bench-6.5 cut the pseudo-transient of each bench at 12 µs on the core, where VREF sits near 0.32 V. Each bench withholds its figure in every failing case, and signoff then fails the row for want of it. The 1 °C failure did not recur on the committed sizing, where ``make studies`` (studies/temp_steps.tcl) gives the same tc at 5, 2.5 and 1 °C steps, 21.8882 ppm/°C at tt and 1.8 V and 24.9434 ppm/°C at sf_rlow and 1.4 V.
+   * - K2
+     - The R4 leg's cascode of 0.5 µm gives the worst PSRR, 53.0 dB at ss, -40 °C and 1.95 V, through impact ionisation into VREF.
+     - minor, serious against the goal of 60 dB
+     - Mirror cascodes of 1 µm with their W/L kept.
+     - Issue 15.
+   * - K3
+     - Mismatch tilts the slope of VREF, so the untrimmed box value of a sample can lie far above the corner figures.
+     - minor for the rows
+     - The characterisation reports the box value over the 40 mismatch samples, and the trim acts on the slope.
+     - Issue 18 for the report. The trim comes in a later release.
+   * - W1
+     - On a flat extracted netlist MG is one node, and a cut at the opamp's output pin opens onto the pole of M2.
+     - serious
+     - The loop bench reads the netlist it is given and moves every gate on MG, and the moved gates must equal the schematic's.
+     - Test loop-7.3 runs a flat copy of the schematic netlist and gets the same eight gates and margins as the hierarchical one. Tests loop-4.1 to 4.3 cover a gate more than the schematic, a gate split into two fingers and no gate on MG.
+   * - W2
+     - The CI budget's lines add up to 56 of 60 minutes before CACE, OpenVAF, the datasheet and the bias distributor are counted.
+     - serious
+     - Every CI job gets a line from one measured 2-core run, near 50 minutes in all, and CACE runs in CI only at tt on temp and psrr.
+     - Issues 17 and 18.
+   * - W3
+     - After the cell split a characterisation deck names v(xdut.xsu.sense), which a flat extracted netlist does not have.
+     - serious
+     - Decks name inner nets as their netlist names them, and a test requires every such name to exist there.
+     - Issue 18.
+   * - W4
+     - startup_mc and area were not among the CACE parameters.
+     - minor
+     - startup_mc is a CACE parameter, and the datasheet test names area as the row that signoff measures on the layout.
+     - Issue 18.
+   * - W5
+     - Capacitor cells drawn in the layout have no schematic cell to match in LVS.
+     - minor
+     - Each capacitor is an xschem subcircuit with its own ports.
+     - Issue 15.

@@ -213,6 +213,19 @@ test ngspice-5.3 {ELDREF_JOBS=0 is an error} -setup {
     array set env $saved
 } -returnCodes error -match regexp -result {^ELDREF_JOBS is '0', it must be a whole number}
 
+test ngspice-5.4 {the default count is the cores' count after a run has set OMP_NUM_THREADS to 1} -setup {
+    set saved [array get env ELDREF_JOBS]
+    set threads [array get env OMP_NUM_THREADS]
+    unset -nocomplain env(ELDREF_JOBS)
+    set env(OMP_NUM_THREADS) 1
+} -body {
+    expr {[eldref::ngspice::workers] == [exec env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc]}
+} -cleanup {
+    unset -nocomplain env(OMP_NUM_THREADS)
+    array set env $saved
+    array set env $threads
+} -result 1
+
 test ngspice-5.4 {ELDREF_JOBS is as it was before the worker tests} -body {
     expr {[array get env ELDREF_JOBS] eq $jobs_before}
 } -result 1

@@ -16,7 +16,9 @@ proc eldref::ngspice::workers {} {
         }
         return $count
     }
-    if {[catch {exec nproc} count] || ![string is integer -strict $count]} {
+    # nproc counts OMP_NUM_THREADS, which start sets to 1 for every run after the first
+    if {[catch {exec env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc} count] ||
+            ![string is integer -strict $count]} {
         return 2
     }
     return $count

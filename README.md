@@ -22,10 +22,9 @@ This writes views/eldref_bgr.sizing.yaml, which the layout generators and schema
 | Command | Does |
 |---|---|
 | `bin/eldref window SPEC` | a window's benches and sign-off configuration under build/NAME |
-| `make check-mismatch` | VREF of each window's schematic in 40 fixed-seed mismatch samples, failing above 25 mV of three sigma |
-| `make loop` | loop gain and phase margin of the schematic at every corner and supply end |
+| `make loop` | return ratio, phase and gain margin, opamp gain and output conductance of the schematic at every corner and supply end |
 | `make crossings` | VREF at every crossing of process, temperature end, supply end and passives for each window, and PSRR at sf, -40 °C and 1.35 V |
-| `make studies` | the studies outside CI: resistor R(T), loop step, start-up with opamp offset, noise contributors and the mismatch budget |
+| `make studies` | the studies outside CI: resistor R(T), loop step, start-up with opamp offset, noise contributors, the mismatch budget and the temp bench at three steps |
 
 ## Tools
 
@@ -53,6 +52,6 @@ Only a last line of `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` 
 
 ## Continuous integration
 
-.ci/run installs the packages it uses, checks the committed sizings with `make check-sizing`, builds every view from a clean build/, runs `make test` and `make check-mismatch`, runs `signoff run` whole on both windows, prints the time of each check from report.json and prints signoff/pending. It fails when either window's sign-off fails. The second window's run starts beside the first at the lowest priority, because the faults of the default window run last for many minutes on one core each, and the second run then fills the idle core.
+.ci/run installs the packages it uses, checks the committed sizings with `make check-sizing`, builds every view from a clean build/, runs `make test`, runs `signoff run` whole on both windows, prints the time of each check from report.json and prints signoff/pending. It fails when either window's sign-off fails. The second window's run starts beside the first at the lowest priority, because the faults of the default window run last for many minutes on one core each, and the second run then fills the idle core.
 
 On a clean clone with an empty HOME and held to 2 cores with taskset, .ci/run exited 0 in 3426 s on 2026-12-25 for commit a27ac61, which still ran both sign-off runs at the same priority. The sizing check, the build, the tests and check-mismatch took about 570 s, the spec checks of the two windows 1986 s and 1984 s while they shared the cores, and the faults of the default window 766 s, with the second core mostly idle. The next commit, dcea315, starts the second window's run at the lowest priority, and the same 2-core run of it exited 0 in 2827 s, with spec checks of 976 s and 2243 s and faults of 710 s. Another timing run held to two other cores was still running beside it for its first seven minutes.
