@@ -54,4 +54,4 @@ Only a last line of `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` 
 
 .ci/run installs the packages it uses, checks the committed sizings with `make check-sizing`, builds every view from a clean build/, runs `make test`, runs `signoff run` whole on both windows, prints the time of each check from report.json and prints signoff/pending. It fails when either window's sign-off fails. The second window's run starts beside the first at the lowest priority, because the faults of the default window run last for many minutes on one core each, and the second run then fills the idle core.
 
-On a clean clone with an empty HOME and held to 2 cores with taskset, .ci/run exited 0 in 3426 s on 2026-12-25 for commit a27ac61, which still ran both sign-off runs at the same priority. The sizing check, the build, the tests and check-mismatch took about 570 s, the spec checks of the two windows 1986 s and 1984 s while they shared the cores, and the faults of the default window 766 s, with the second core mostly idle. The next commit, dcea315, starts the second window's run at the lowest priority, and the same 2-core run of it exited 0 in 2827 s, with spec checks of 976 s and 2243 s and faults of 710 s. Another timing run held to two other cores was still running beside it for its first seven minutes.
+On a clean clone with an empty HOME and held to 2 cores with taskset, .ci/run exited 0 in 2591 s on 2026-12-25 for commit 7858bc4. The sizing check took 243 s and the build with `make test` 190 s. The default window's sign-off then took 1620 s, with spec checks of 909 s and faults of 710 s, and the second window's, at the lowest priority beside it, 2157 s, with spec checks of 2156 s and DRC of 432 s. Simulations held to the machine's other six cores ran beside it throughout.
