@@ -46,6 +46,11 @@ build/views/%.sizing.yaml: spec/%.yaml $(ENGINE)
 	@mkdir -p build/views
 	bin/eldref size $< -o $@
 
+# A window in spec/ without a sizing stops the build with the command that writes it, since
+# make never sizes a window on its own. A sizing that exists passes, so that make -B goes ahead.
+views/%.sizing.yaml:
+	$(if $(wildcard $@),@true,$(error views/$*.sizing.yaml is missing; write it with bin/eldref size spec/$*.yaml))
+
 # layouts
 
 layouts: $(ARRAYS:%=build/eldref_bgr/gds/%.gds)

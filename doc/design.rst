@@ -205,7 +205,7 @@ The windows differ in the mirror legs and in the devices that follow them, the b
 Sizing file
 ~~~~~~~~~~~
 
-The file starts with a line that names its generator. Its sections are below.
+The file starts with a line that names its generator and its specification. The specification is named by its path in the project, such as spec/eldref_bgr.yaml, from whichever folder ``bin/eldref size`` was started, so a sizing written elsewhere still equals what ``make check-sizing`` writes. A specification outside the project is named by its full path, and the engine says so as it starts. ``make check-sizing`` sizes spec/NAME.yaml again and fails on that first line, so a sizing to be committed is written from spec/. Its sections are below.
 
 .. list-table::
    :header-rows: 1
@@ -265,7 +265,9 @@ Cc of 2.9 pF from MG to VDD sets the dominant pole and holds the mirror gates on
 Start-up
 ~~~~~~~~
 
-The start-up compares VA with the emitter voltage EREF of the rim unit QREF of the PNP array. QREF is biased by an always-on stack MRA of sixteen long PMOS in series, with their gates on PD, which carries 10 nA at 1.4 V and 45 nA at 1.95 V (tt, 27 °C). The comparator is the NMOS pair MS1 (gate VA) and MS2 (gate EREF) on a tail MST, which mirrors the always-on stack MTA of four devices through MTB. The stack MSP of eight devices pulls the sense node S up with a small part of the tail current. While VA lies below EREF, S stays high, and after the inverter MV1P and MV1N and the NOR gate of S1 and PD the signal KICK turns on MKM and MKC, which pull MG and CG towards VSS. Once VA rises above EREF, MS1 takes the tail current, S falls to the pair's common source and KICK falls to VSS, so MKM and MKC are off with their gates at VSS. Long devices of 0.42/2 keep their leakage into MG and CG far below the fold current. A short PD pull-up on MG leaks enough into MG at fs and 125 °C to unbalance the fold and cut the opamp's gain in the loop by tens of decibels, which is why every switch on MG, CG and VREF is long.
+The start-up compares VA with the emitter voltage EREF of the rim unit QREF of the PNP array. QREF is biased by an always-on stack MRA of sixteen long PMOS in series, with their gates on PD, which carries 10 nA at 1.4 V and 45 nA at 1.95 V (tt, 27 °C). The comparator is the NMOS pair MS1 (gate VA) and MS2 (gate EREF) on a tail MST, which mirrors the always-on stack MTA of four devices through MTB. The stack MSP of eight devices pulls the sense node S up with a small part of the tail current. While VA lies below EREF, S stays high, and after the inverter MV1P and MV1N and the NOR gate of S1 and PD the signal KICK turns on MKM and MKC, which pull MG and CG towards VSS. KICK also drives MKO inside the opamp, an NMOS from VDD to the mirror node O1, which charges the gates of MNM1 and MNM2 while MKM pulls MG down. The opamp's input KICK exists for that device alone. Once VA rises above EREF, MS1 takes the tail current, S falls to the pair's common source and KICK falls to VSS, so MKM, MKC and MKO are off with their gates at VSS. Long devices of 0.42/2 keep their leakage into MG and CG far below the fold current. A short PD pull-up on MG leaks enough into MG at fs and 125 °C to unbalance the fold and cut the opamp's gain in the loop by tens of decibels, which is why every switch on MG, CG and VREF is long.
+
+Two small devices set the speed of the release of PD. The gates of MNM1 and MNM2 hold about 7 pF to 8 pF, and without MKO they charged from near 0 V on the fold current for about 10 µs after the kick, while the opamp could only raise MG. MSPD, a PMOS from VDD to S with its gate on PDB, holds S at VDD in power-down. KICK therefore rises as PD falls, instead of after S has recovered on the pull-up's nanoamps, and the inverter MV1P and MV1N never sees a floating input, which drew up to 0.37 µA in power-down at fs, 27 °C and 1.95 V. Before both devices the release of PD at ss, 125 °C and 1.4 V settled at 47.4 µs, and with them the slowest state of any corner settles at 35.5 µs. tests/kick.test requires MKM, MKC and MKO to carry below 1 nA once the core runs at ff and fs, 125 °C and 1.95 V and at tt, 27 °C and 1.8 V, where the largest is 15 pA (MKM at ff).
 
 The QREF stack follows VDD, so the release margin between the running VA and EREF is smallest at -40 °C and 1.95 V. With six devices in the stack it fell to 39.6 mV at ff_rhigh there, below the 50 mV of finding P7, and sixteen devices carry about 2.7 times less current, which lowers EREF by Vt ln 2.7, about 20 mV at -40 °C. The tail stack MTA has devices of 0.42/5 and the pull-up MSP keeps 0.42/20, so the tail carries eight times the pull-up current, 0.54 µA against 67 nA at tt, 27 °C and 1.8 V. That ratio speeds the comparator's release, and with both changes the slowest start-up fell from 49.8 µs to 47.4 µs. Raising the pull-up by the same factor let S rise to 0.43 V at 110 °C and 0.71 V at 125 °C in a temperature sweep at tt, where VA is lowest and the tail device runs out of room, and VREF came out at 0.79 V at 125 °C, so the pull-up stays weak.
 
@@ -330,6 +332,10 @@ The sizes below are those of views/eldref_bgr.sizing.yaml. The engine sets the m
      - 0.42/20, 0.42/5 and 0.42/20 in stacks of 16, 4 and 8
      - 10 nA to 0.74 µA
      - always-on start-up branches
+   * - MKM, MKC, MKO, MSPD
+     - 0.42/2, 0.42/2, 0.42/1, 0.42/1
+     - below 1 nA once running
+     - kick of MG, CG and the opamp's mirror node, and S held high in power-down
    * - CC, CO
      - 38 × 38, 49 × 49
      - none
@@ -350,7 +356,7 @@ The figures below come from ``signoff run signoff/eldref_bgr.toml`` on the commi
      - Worst at
    * - tc
      - ≤ 60 ppm/°C
-     - 21.5
+     - 21.6
      - 24.9
      - sf_rlow, 1.4 V
    * - line
@@ -361,7 +367,7 @@ The figures below come from ``signoff run signoff/eldref_bgr.toml`` on the commi
    * - psrr
      - ≥ 40 dB
      - 53.0
-     - 67.1
+     - 67.2
      - ss, -40 °C, 1.95 V
    * - idd
      - ≤ 25 µA
@@ -370,13 +376,13 @@ The figures below come from ``signoff run signoff/eldref_bgr.toml`` on the commi
      - ss_rlow, -40 °C, 1.95 V
    * - startup
      - ≤ 50 µs
-     - 17.1
-     - 47.4
-     - ss, 125 °C, 1.4 V, release of PD
+     - 15.1
+     - 35.5
+     - ff_rhigh, 125 °C, 1.95 V, release of PD
    * - startup_mc
      - ≤ 50 µs
-     - 26.7
-     - 32.9
+     - 18.9
+     - 22.3
      - tt, 125 °C, 1.4 V, sample 36
    * - vref
      - 0.57 V to 0.63 V
@@ -385,9 +391,9 @@ The figures below come from ``signoff run signoff/eldref_bgr.toml`` on the commi
      - ss, 27 °C, 1.95 V
    * - pd_idd
      - ≤ 1 µA
-     - 4.4e-5
-     - 0.374
-     - fs, 27 °C, 1.95 V
+     - 3.2e-5
+     - 0.0096
+     - sf, 125 °C, 1.95 V
    * - pd_vref
      - ≤ 10 mV
      - 2.1e-5
@@ -399,9 +405,9 @@ The figures below come from ``signoff run signoff/eldref_bgr.toml`` on the commi
      - 1.42
      - sf, 27 °C, 1.4 V, missed
 
-The second window, judged by ``signoff run signoff/eldref_bgr_1v62_1v95.toml`` at its own corners and supplies, gave 21.4 to 24.3 ppm/°C, 0.07 mV to 0.42 mV of line change over 1.62 V to 1.95 V, 52.7 dB to 66.4 dB of PSRR, 13.0 µA to 20.0 µA of supply current, start-up within 46.5 µs and 31.8 µs in the mismatch samples, VREF of 0.598 V to 0.603 V, the same power-down figures and 1.00 µV/√Hz to 1.42 µV/√Hz of noise, all on the schematic.
+The second window, judged by ``signoff run signoff/eldref_bgr_1v62_1v95.toml`` at its own corners and supplies, gave 21.4 to 24.3 ppm/°C, 0.07 mV to 0.42 mV of line change over 1.62 V to 1.95 V, 52.7 dB to 66.4 dB of PSRR, 13.0 µA to 20.0 µA of supply current, start-up within 34.0 µs and 23.1 µs in the mismatch samples, VREF of 0.598 V to 0.603 V, at most 0.0090 µA and 0.018 mV in power-down and 1.00 µV/√Hz to 1.42 µV/√Hz of noise, all on the schematic.
 
-The mismatch row is judged by signoff as the sigma of VREF over 40 fixed seeds of the kit's mismatch models at tt, each from the dc bench after a supply ramp. Its limit of 8.33 mV of sigma is the specification's 25 mV of three sigma. ``signoff sim signoff/eldref_bgr.toml dc --schematic --corner tt --samples 40`` gave sigma = 4.82 mV, with VREF from 0.5939 V to 0.6131 V, and the second window's schematic gave 4.50 mV.
+The mismatch row is judged by signoff as the sigma of VREF over 40 fixed seeds of the kit's mismatch models at tt, each from the dc bench after a supply ramp. Its limit of 8.33 mV of sigma is the specification's 25 mV of three sigma. ``signoff run`` gave sigma = 4.50 mV, with VREF from 0.5941 V to 0.6132 V, and the second window's schematic gave 4.20 mV. Each device of the netlist draws its own mismatch from the seed, so a device added anywhere changes every sample. Before MSPD and MKO were added, the same seeds gave 4.82 mV and 4.50 mV.
 
 Mismatch budget
 ~~~~~~~~~~~~~~~
@@ -489,7 +495,7 @@ The bench fails, and prints no margin, in each of these cases.
 
 The opamp alone has a negative output conductance at tt and ff, -11.8 nS at tt, 27 °C and 1.8 V and -16.5 nS at ff, 125 °C and 1.95 V, because its fold sources take their gate from its own output. The opamp alone therefore latches. The main loop outweighs that conductance by 100 to 1800 times. At tt the return ratio of 20 217 times the 1.07 nS at MG gives 21.6 µS against the opamp's -11.8 nS, and no closed-loop run shows the latch. Cut at the opamp's output pin, the loop would open onto a pole in the right half plane, which is why the bench cuts at the gates.
 
-The table below is the output of ``make loop`` on the committed schematic, each corner at its own temperature and at both supply ends. Every corner has negative feedback at DC and a positive conductance at MG with the gates held. The phase margin is 71.4° to 83.4° and the gain margin 23.5 dB to 26.3 dB. The opamp's gain with its own gates held, 70.5 dB to 83.4 dB, meets the design target of 66 dB.
+The table below is the output of ``make loop`` on the committed schematic, each corner at its own temperature and at both supply ends. Every corner has negative feedback at DC and a positive conductance at MG with the gates held. The phase margin is 71.3° to 83.4° and the gain margin 23.5 dB to 26.3 dB. The opamp's gain with its own gates held, 70.5 dB to 83.4 dB, meets the design target of 66 dB.
 
 .. list-table::
    :header-rows: 1
@@ -504,7 +510,7 @@ The table below is the output of ``make loop`` on the committed schematic, each 
      - opamp_conductance_ns
    * - tt
      - 1.4 V
-     - 15219
+     - 15234
      - 77.2
      - 25.1
      - 78.7
@@ -512,15 +518,15 @@ The table below is the output of ``make loop`` on the committed schematic, each 
      - 10.3
    * - tt
      - 1.95 V
-     - 20608
-     - 78.2
+     - 21419
+     - 77.3
      - 25.1
      - 81.7
      - 1.02
      - -18.6
    * - ss
      - 1.4 V
-     - 11259
+     - 11262
      - 71.7
      - 23.9
      - 74.1
@@ -528,23 +534,23 @@ The table below is the output of ``make loop`` on the committed schematic, each 
      - 40.3
    * - ss
      - 1.95 V
-     - 21510
+     - 21501
      - 71.8
      - 23.9
      - 79.7
      - 1.47
-     - -16.4
+     - -16.3
    * - ff
      - 1.4 V
-     - 16879
-     - 83.0
+     - 16847
+     - 83.1
      - 26.0
      - 81.6
      - 0.84
      - -2.9
    * - ff
      - 1.95 V
-     - 20726
+     - 20719
      - 83.1
      - 25.9
      - 83.4
@@ -552,47 +558,47 @@ The table below is the output of ``make loop`` on the committed schematic, each 
      - -16.5
    * - sf
      - 1.4 V
-     - 8248
-     - 71.9
+     - 8289
+     - 71.8
      - 23.7
      - 71.5
      - 4.20
      - 48.2
    * - sf
      - 1.95 V
-     - 21539
-     - 71.6
+     - 21350
+     - 71.8
      - 23.7
      - 79.8
      - 1.63
      - -18.7
    * - fs
      - 1.4 V
-     - 17006
-     - 83.2
+     - 16827
+     - 83.4
      - 26.3
      - 81.6
      - 0.73
      - -2.6
    * - fs
      - 1.95 V
-     - 20458
-     - 83.2
+     - 20391
+     - 83.3
      - 26.3
      - 83.2
      - 0.61
      - -14.4
    * - ss_rlow
      - 1.4 V
-     - 16194
-     - 83.3
+     - 16172
+     - 83.4
      - 26.0
      - 81.3
      - 0.89
      - -1.2
    * - ss_rlow
      - 1.95 V
-     - 20226
+     - 20216
      - 83.4
      - 26.0
      - 83.2
@@ -600,7 +606,7 @@ The table below is the output of ``make loop`` on the committed schematic, each 
      - -15.5
    * - sf_rlow
      - 1.4 V
-     - 7320
+     - 7318
      - 71.9
      - 23.6
      - 70.5
@@ -608,7 +614,7 @@ The table below is the output of ``make loop`` on the committed schematic, each 
      - 57.9
    * - sf_rlow
      - 1.95 V
-     - 21664
+     - 21672
      - 71.7
      - 23.5
      - 79.9
@@ -616,16 +622,16 @@ The table below is the output of ``make loop`` on the committed schematic, each 
      - -19.5
    * - ff_rhigh
      - 1.4 V
-     - 13006
-     - 71.4
+     - 13026
+     - 71.3
      - 24.0
      - 75.3
      - 2.37
      - 32.8
    * - ff_rhigh
      - 1.95 V
-     - 22245
-     - 71.4
+     - 22147
+     - 71.5
      - 24.0
      - 79.9
      - 1.40
@@ -668,7 +674,7 @@ settle_us counts from the start of the ramp to the last entry of VREF into the b
 
 tests/settle.test drives the measurement with PWL decks through ngspice. Waveforms that enter the band at 49.9 µs and 50.1 µs give 49.9 µs and 50.1 µs, one that settles at 0.075 V gives 1000 µs, and one that leaves the band and enters again counts from the last entry. A missing vector, a garbled number, a missing file and a window edge that is not a number are refused. On the ramp state of the core at tt, 27 °C and 1.8 V the measurement gives 28.092 µs against 28.093 µs from ngspice's own meas on the same transient.
 
-One ramp transient of the schematic core takes about 1.8 s in ngspice, and one deck of all nine states about 12 s. The figures below come from ``signoff sim signoff/eldref_bgr.toml startup --schematic`` and the same run of the second window's configuration, every state at every corner and point of the row.
+One ramp transient of the schematic core takes about 1.8 s in ngspice, and one deck of all nine states about 12 s. The figures below come from ``signoff run`` of both windows, every state at every corner and point of the row. The third column comes from ``signoff sim`` of the startup bench on a window of 1.345 V to 1.95 V, the lowest low end that the engine accepts, sized and built from a copy of spec/eldref_bgr.yaml by the steps of the README. At 1.34 V the engine refuses the window, because the cascode gate at sf and -40 °C sits 4 mV short of what its bias sink needs.
 
 .. list-table::
    :header-rows: 1
@@ -676,37 +682,47 @@ One ramp transient of the schematic core takes about 1.8 s in ngspice, and one d
    * - State
      - Slowest settle_us, default window
      - Slowest settle_us, 1.62 V to 1.95 V
+     - Slowest settle_us, 1.345 V to 1.95 V
    * - ramp
-     - 35.8 (ss, 125 °C, 1.4 V)
-     - 34.7 (ss, 125 °C, 1.62 V)
+     - 24.3 (ss, 125 °C, 1.4 V)
+     - 24.7 (ss, 125 °C, 1.62 V)
+     - 23.6 (ss, 125 °C, 1.345 V)
    * - internal_vdd
-     - 34.5 (ss, 125 °C, 1.95 V)
-     - 34.9 (ff_rhigh, 125 °C, 1.95 V)
+     - 26.6 (ff_rhigh, 125 °C, 1.95 V)
+     - 26.0 (ff_rhigh, 125 °C, 1.95 V)
+     - 25.8 (ff_rhigh, 125 °C, 1.95 V)
    * - output_high
-     - 35.8 (ss, 125 °C, 1.4 V)
-     - 34.6 (ss, 125 °C, 1.62 V)
+     - 26.3 (ff_rhigh, 125 °C, 1.95 V)
+     - 24.6 (ss, 125 °C, 1.62 V)
+     - 25.3 (ff_rhigh, 125 °C, 1.95 V)
    * - output_low
-     - 33.9 (sf, -40 °C, 1.4 V)
-     - 33.2 (ss, 125 °C, 1.62 V)
+     - 32.6 (ff_rhigh, 125 °C, 1.4 V)
+     - 32.8 (ss, 125 °C, 1.62 V)
+     - 27.4 (ss, 125 °C, 1.345 V)
    * - zero_current
-     - 35.8 (ss, 125 °C, 1.4 V)
-     - 34.6 (ss, 125 °C, 1.62 V)
+     - 26.3 (ff_rhigh, 125 °C, 1.95 V)
+     - 24.7 (ss, 125 °C, 1.62 V)
+     - 25.3 (ff_rhigh, 125 °C, 1.95 V)
    * - false_low
-     - 36.0 (ss, 125 °C, 1.4 V)
-     - 34.8 (ss, 125 °C, 1.62 V)
+     - 25.9 (ff_rhigh, 125 °C, 1.95 V)
+     - 24.9 (ss, 125 °C, 1.62 V)
+     - 25.2 (ff_rhigh, 125 °C, 1.95 V)
    * - false_mid
-     - 36.0 (ss, 125 °C, 1.4 V)
-     - 34.7 (ss, 125 °C, 1.62 V)
+     - 26.0 (ff_rhigh, 125 °C, 1.95 V)
+     - 24.8 (ss, 125 °C, 1.62 V)
+     - 24.8 (ff_rhigh, 125 °C, 1.95 V)
    * - high
-     - 35.8 (ss, 125 °C, 1.4 V)
-     - 34.7 (ss, 125 °C, 1.62 V)
+     - 24.5 (ff_rhigh, 125 °C, 1.95 V)
+     - 24.8 (ss, 125 °C, 1.62 V)
+     - 23.7 (ss, 125 °C, 1.345 V)
    * - pd_release
-     - 47.4 (ss, 125 °C, 1.4 V)
-     - 46.5 (ss, 125 °C, 1.62 V)
+     - 35.5 (ff_rhigh, 125 °C, 1.95 V)
+     - 34.0 (ss, 125 °C, 1.62 V)
+     - 34.5 (ff_rhigh, 125 °C, 1.95 V)
 
-Every state ends between 0.57 V and 0.63 V at every corner of both windows, so the start-up leaves the zero-current state, both false operating points and the high state without a release on the high side. The PD release is the slowest state, because it starts 10 µs after the ramp, and leaves 2.6 µs to the row at ss, 125 °C and 1.4 V. VREF overshoots to between 1.16 V and 1.96 V while the start-up acts, and vref_peak_v is resolved only to the bench's time step of 0.1 µs, so the datasheet should quote the largest value with that margin. The release margin is 59.8 mV at worst, at ff_rhigh, -40 °C and 1.95 V, and 187.5 mV at best. In the 40 mismatch samples at tt and 1.4 V, startup_mc gives 26.7 µs to 32.9 µs, with every sample ending inside 0.55 V to 0.65 V and a release margin of 98 mV to 176.7 mV.
+Every state ends between 0.57 V and 0.63 V at every corner of all three windows, so the start-up leaves the zero-current state, both false operating points and the high state without a release on the high side. The PD release is the slowest state, because it starts 10 µs after the ramp, and leaves at least 14.5 µs to the row of 50 µs in every window. VREF overshoots while the start-up acts, at each corner and point to between 1.40 V and 1.98 V at its highest, about the supply, and vref_peak_v is resolved only to the bench's time step of 0.1 µs, so the datasheet should quote the largest value with that margin. The release margin is 59.8 mV at worst, at ff_rhigh, -40 °C and 1.95 V, and 187.5 mV at best. In the 40 mismatch samples at tt and 1.4 V, startup_mc gives 18.9 µs to 22.3 µs, with every sample ending inside 0.55 V to 0.65 V and a release margin of 97.8 mV to 177.0 mV. The second window's samples give 17.7 µs to 23.1 µs, and those of the window of 1.345 V to 1.95 V 19.3 µs to 21.6 µs.
 
-A study outside the rows repeats the start-up bench with a voltage source in series with the opamp's INN input at -40 °C and 1.4 V. In ``make studies``, studies/offset_startup.tcl runs every initial state at tt, ss, ff, sf and fs with 0 mV, +3 mV and -3 mV. Every state ends with VREF between 0.5806 V and 0.6176 V, the slowest after 45.0 µs (sf, +3 mV, release of PD). The offset moves VREF by +17.51 mV and -17.69 mV at every process, in line with the offset gain of 5.86, and moves the release margin of the ramp by less than 2 mV, leaving at least 93.1 mV (design review finding R6). The kit's library sections carry nominal passives, so the study does not cover the corners with low or high resistors, and it runs at 1.4 V only.
+A study outside the rows repeats the start-up bench with a voltage source in series with the opamp's INN input at -40 °C and 1.4 V. In ``make studies``, studies/offset_startup.tcl runs every initial state at tt, ss, ff, sf and fs with 0 mV, +3 mV and -3 mV. Every state ends with VREF between 0.5806 V and 0.6176 V, the slowest after 31.5 µs (ss, -3 mV, opamp output held low). The offset moves VREF by +17.51 mV and -17.69 mV at every process, in line with the offset gain of 5.86, and moves the release margin of the ramp by less than 2 mV, leaving at least 93.1 mV (design review finding R6). The kit's library sections carry nominal passives, so the study does not cover the corners with low or high resistors, and it runs at 1.4 V only.
 
 Noise
 ~~~~~
@@ -765,9 +781,9 @@ Comparisons
 
 tests/core.test compares two figures that signoff does not simulate again with the engine's sizing. VREF of the schematic at tt, 27 °C and 1.8 V is 0.60200 V against 0.60183 V from the Banba equation with the fitted VF, the simulated ΔVF and the sized resistors. A step of ±1 mV in series with the opamp's INN input moves VREF by 5.87 mV per mV against the engine's offset gain R4/(ZB - ZA) of 5.86 (design review finding R11).
 
-Every bench that needs the running state finds it with a power-up transient of ngspice, integrated by gear. A trapezoidal transient can end away from a DC solution. At ff, -40 °C and 1.95 V the supply bench read 21.09 µA after it, against 19.70 µA with gear and from a Newton solve seeded with the transient's node voltages. Each point of the line bench costs a whole transient, so the bench takes twelve points across the window. At all 24 corners and temperatures of the default window the twelve points gave the same dvref_mv as a sweep in steps of 10 mV within 0.1 µV.
+Every bench that needs the running state finds it with a power-up transient of ngspice, integrated by gear. A trapezoidal transient can end away from a DC solution. At ff, -40 °C and 1.95 V the supply bench read 21.09 µA after it, against 19.70 µA with gear and from a Newton solve seeded with the transient's node voltages. Each point of the line bench costs a whole transient, so the bench takes twelve points across the window, each an operating point of its own at a supply from a list. At all 24 corners and temperatures of the default window the twelve points gave the same dvref_mv as a sweep in steps of 10 mV within 0.1 µV.
 
-A pseudo-transient that fails or ends too early leaves its operating point without notice, at the zero state with VDD at 0 V or with the core still starting. The temp, line, psrr, supply and noise benches therefore print a figure only where VDD lies within 1 mV of its set value, or of the swept value in the line bench, and VREF lies between 0.5 V and 0.7 V, at every point of a sweep. Otherwise a bench prints a line that begins with "no" and names VDD and VREF, and signoff fails the row at that corner for want of its figure. The power-down point of the supply bench checks VDD alone. The loop bench makes the same check on its own decks.
+A pseudo-transient that fails or ends too early leaves its operating point without notice, at the zero state with VDD at 0 V or with the core still starting. The temp, line, psrr, supply and noise benches therefore print a figure only where VDD lies within 1 mV of its set value, which in the line bench is the listed supply of the point, and VREF lies between 0.5 V and 0.7 V, at every point of a sweep. Otherwise a bench prints a line that begins with "no" and names VDD and VREF, and signoff fails the row at that corner for want of its figure. The power-down point of the supply bench checks VDD alone. The loop bench makes the same check on its own decks.
 
 .. list-table::
    :header-rows: 1
@@ -784,17 +800,19 @@ A pseudo-transient that fails or ends too early leaves its operating point witho
      - temp, psrr, supply and noise withhold their figures
    * - VDD 0.9 mV low
      - every bench prints its figure
-   * - the core at tt, 27 °C and 1.8 V with the pseudo-transient cut at 12 µs
-     - every bench withholds its figure, with VREF near 0.32 V, where psrr would have read 53.0 dB and supply 9.77 µA
+   * - the core at tt, 27 °C and 1.8 V with the pseudo-transient's ramp cut to 5 µs and its end to 6 µs
+     - every bench withholds its figure, with VREF near 0.99 V in the start-up's overshoot, where psrr would have read 73.0 dB and supply 15.98 µA
 
 The same stand-in gives the hand values of each figure, 1.667 ppm/°C for 165 µV over 165 °C at 0.6 V, 0.55 mV for 1 mV/V over 0.55 V, 60.0 dB for 1 mV/V, 10 µA for 1.8 V over 180 kΩ, and 4.07 nV/√Hz for 1 kΩ at 27 °C. In ``make studies``, studies/temp_steps.tcl runs the temp bench at 5, 2.5 and 1 °C steps and fails when the three figures differ by more than 0.2 ppm/°C. They agreed to the fourth decimal, 21.8882 ppm/°C at tt and 1.8 V and 24.9434 ppm/°C at sf_rlow and 1.4 V (design review finding K1).
 
 Supply windows
 --------------
 
-Every window in spec/ is sized, typed out, drawn and netlisted by ``make``, each under build/NAME/ from views/NAME.sizing.yaml. The default window, eldref_bgr, is drawn from the committed schematics in xschem/. For any other window the schematic scripts write the schematics into build/NAME/xschem beside copies of the project's symbols, because xschem takes a child's schematic from beside its symbol, and xschem netlists them with that folder first on the library path. The layout generators take the window's sizing and build folder from ELDREF_SIZING and ELDREF_BUILD.
+``make`` types out, draws and netlists every window in spec/, each under build/NAME/ from views/NAME.sizing.yaml. It never sizes a window. The sizings are written only by ``make sizing`` or ``bin/eldref size``, and a window in spec/ without one stops ``make`` with the command that writes it. The default window, eldref_bgr, is drawn from the committed schematics in xschem/. For any other window the schematic scripts write the schematics into build/NAME/xschem beside copies of the project's symbols, because xschem takes a child's schematic from beside its symbol, and xschem netlists them with that folder first on the library path. The layout generators take the window's sizing and build folder from ELDREF_SIZING and ELDREF_BUILD.
 
-``bin/eldref window SPEC`` writes the window's line and temp benches into build/NAME/benches, with the supply and temperature ends of its specification in place of the default window's, and its sign-off configuration into build/NAME/NAME.toml. For a window whose limits are locked in signoff/, the configuration includes them, and signoff/NAME.toml is a committed copy of it that signoff's rebuilt check holds equal. For any other window ``bin/eldref limits SPEC`` writes the limits file from the default rows with the window's ends, with the tt corner and the middle supply of row tc at 1.8 V clamped into the window (design review finding V6), and never into signoff/.
+``bin/eldref window SPEC`` writes the window's line and temp benches into build/NAME/benches, with the supply and temperature ends of its specification in place of the default window's, and its sign-off configuration into build/NAME/NAME.toml. For a window whose limits are locked in signoff/, the configuration includes them, and signoff/NAME.toml is a committed copy of it that signoff's rebuilt check holds equal. For any other window ``bin/eldref limits SPEC`` writes the limits file from the default rows with the window's ends, with the tt corner and the middle supply of row tc at 1.8 V clamped into the window (design review finding V6), and never into signoff/. An ``at`` list names each supply once, so a window that does not hold 1.8 V between its ends judges tc at those ends only.
+
+The line bench lists its twelve supplies in full rather than stepping a dc sweep. They are spread evenly over the window and rounded to six digits, and the two ends are written as the specification gives them, so the last point is the top supply exactly. A sweep whose step was printed with six digits stopped one point short of the top for a window of 1.5 V to 1.95 V and missed its last 41 mV. Each configuration lists dvref_mv under the line bench's as_printed, because signoff refuses a figure below 0.1 mV as lacking its unit's prefix unless the bench lists it there.
 
 .. list-table::
    :header-rows: 1

@@ -254,7 +254,7 @@ Issue numbers in the last column name the issue of the tracker that will add the
      - Cut at the opamp's output pin, the loop at tt opens onto a pole in the right half plane, and a margin counted from -180° would pass a loop with positive feedback at DC.
      - serious
      - The loop bench cuts at every gate on MG, prints the gain margin, and fails on positive feedback at DC or a negative conductance at MG with the gates held.
-     - Tests loop-1.1 to 1.4 against the hand calculation of a three-pole stand-in, loop-2.1 with positive feedback at DC, loop-2.2 and 2.3 with -0.1 nS and +0.1 nS at MG. ``make loop`` gives negative feedback and a positive conductance at MG at every corner and supply end, with 71.4° to 83.4° of phase margin and 23.5 dB to 26.3 dB of gain margin.
+     - Tests loop-1.1 to 1.4 against the hand calculation of a three-pole stand-in, loop-2.1 with positive feedback at DC, loop-2.2 and 2.3 with -0.1 nS and +0.1 nS at MG. ``make loop`` gives negative feedback and a positive conductance at MG at every corner and supply end, with 71.3° to 83.4° of phase margin and 23.5 dB to 26.3 dB of gain margin.
    * - M3
      - The opamp alone latches, with 0.2 mV of hysteresis at tt, because its fold sources are gated from its output.
      - minor
@@ -264,7 +264,7 @@ Issue numbers in the last column name the issue of the tracker that will add the
      - Release of PD at ss, 125 °C and 1.4 V settles at 47.4 µs on the schematic against 50 µs.
      - serious once the layout exists
      - A faster start-up with at least 10 µs to spare in every window, the bench unchanged.
-     - Issue 14.
+     - MKO kicks the opamp's mirror node with MG, and MSPD holds the comparator's sense node at VDD in power-down. Row startup of ``signoff run`` gives 35.5 µs at worst in the default window and 34.0 µs in the second, and the startup bench gives 34.5 µs on a window of 1.345 V to 1.95 V, the lowest that the engine accepts. tests/kick.test holds the kick devices below 1 nA once the core runs. The extracted figure comes with the layout of eldref_bgr.
    * - M5
      - CI took 2827 s on 2 cores before any extracted bench.
      - serious for the whole layout
@@ -279,7 +279,7 @@ Issue numbers in the last column name the issue of the tracker that will add the
      - The temp sweep at 1 °C steps left a point with VDD at 0 V and printed 6062 ppm/°C, and a cut-short pseudo-transient let psrr and supply print passing figures at VREF of 0.329 V.
      - serious
      - Every bench that takes an operating point checks VDD within 1 mV of its set value and VREF between 0.5 V and 0.7 V, at every point of a sweep, before it prints a figure.
-     - Tests bench-2.1.1 to bench-4.7 run the temp, line, psrr, supply and noise benches on a stand-in core with VREF 0.1 mV either side of each bound, a sweep end 10 µV outside in both orders, VDD at 0 V at the first, a middle and the last point of a sweep, and VDD 1.1 mV and 0.9 mV low, and tests bench-6.1 to bench-6.5 cut the pseudo-transient of each bench at 12 µs on the core, where VREF sits near 0.32 V. Each bench withholds its figure in every failing case, and signoff then fails the row for want of it. The 1 °C failure did not recur on the committed sizing, where ``make studies`` (studies/temp_steps.tcl) gives the same tc at 5, 2.5 and 1 °C steps, 21.8882 ppm/°C at tt and 1.8 V and 24.9434 ppm/°C at sf_rlow and 1.4 V.
+     - Tests bench-2.1.1 to bench-4.7 run the temp, line, psrr, supply and noise benches on a stand-in core with VREF 0.1 mV either side of each bound, a sweep end 10 µV outside in both orders, VDD at 0 V at the first, a middle and the last point of a sweep, and VDD 1.1 mV and 0.9 mV low, and tests bench-6.1 to bench-6.5 cut the pseudo-transient of each bench to a ramp of 5 µs and an end at 6 µs on the core, where VREF sits near 0.99 V in the start-up's overshoot and psrr would read 73.0 dB. Each bench withholds its figure in every failing case, and signoff then fails the row for want of it. The 1 °C failure did not recur on the committed sizing, where ``make studies`` (studies/temp_steps.tcl) gives the same tc at 5, 2.5 and 1 °C steps, 21.8882 ppm/°C at tt and 1.8 V and 24.9434 ppm/°C at sf_rlow and 1.4 V.
    * - K2
      - The R4 leg's cascode of 0.5 µm gives the worst PSRR, 53.0 dB at ss, -40 °C and 1.95 V, through impact ionisation into VREF.
      - minor, serious against the goal of 60 dB

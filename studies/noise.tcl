@@ -31,6 +31,7 @@ set groups {
     "PNPs" xpnp *
     "resistors" xres *
     "start-up" {} {MRA* MTA* MTB MST MS1 MS2 MSP* MV1P MV1N MN1P MN2P MN1N MN2N MKM MKC}
+    "opamp start-up" xop {MKO}
     "power-down" {} {MPDI MNDI MPDM MPDC MNDN MNDV}
 }
 

@@ -243,16 +243,17 @@ test bench-5.2 {a deck with a garbled core fails} -body {
 } -result 1
 
 # the real core
-# Cut at 12 us, the pseudo-transient ends before the core has started, and no bench may print.
+# With a ramp of 5 us cut off 1 us later, the pseudo-transient ends while VREF is still near 1 V in
+# the start-up's overshoot, where psrr and supply would print passing figures, and no bench may print.
 set netlist [file normalize build/eldref_bgr/netlist/eldref_bgr.spice]
 set real [list ".lib [eldref::ngspice::library] tt" {*}$typical]
 set runs {}
 foreach bench {psrr supply noise} {
     dict set runs running_$bench [deck $bench $netlist $real]
-    dict set runs early_$bench [deck $bench $netlist $real {"0.5u 100u 10u" "0.5u 12u 10u"}]
+    dict set runs early_$bench [deck $bench $netlist $real {"0.5u 100u 10u" "0.5u 6u 5u"}]
 }
 foreach bench {temp line} {
-    dict set runs early_$bench [deck $bench $netlist $real {"0.5u 60u 10u" "0.5u 12u 10u"}]
+    dict set runs early_$bench [deck $bench $netlist $real {"0.5u 60u 10u" "0.5u 6u 5u"}]
 }
 if {[catch {eldref::ngspice::run_all $work/real $runs} real_logs]} {
     set real_failure $real_logs
@@ -271,12 +272,12 @@ foreach {number bench figure} {1 psrr psrr_1k_db 2 supply idd_ua 3 noise vn_1k_u
     test bench-6.$number.1 "$bench prints its figure on the core at tt" -body {
         string is double -strict [figure [real_log running_$bench] $figure]
     } -result 1
-    test bench-6.$number.2 "$bench withholds its figure when the pseudo-transient ends at 12 us" -body {
+    test bench-6.$number.2 "$bench withholds its figure when the pseudo-transient ends at 6 us" -body {
         withheld [real_log early_$bench] $figure
     } -result 1
 }
 foreach {number bench figure} {4 temp tc_ppm 5 line dvref_mv} {
-    test bench-6.$number "$bench withholds its figure when each pseudo-transient ends at 12 us" -body {
+    test bench-6.$number "$bench withholds its figure when each pseudo-transient ends at 6 us" -body {
         withheld [real_log early_$bench] $figure
     } -result 1
 }

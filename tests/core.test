@@ -23,7 +23,7 @@ proc offset_netlist {path} {
     set channel [open $path r]
     set text [read $channel]
     close $channel
-    set count [regsub -line -nocase {^(XOP\s+\S+\s+\S+\s+\S+\s+)VA(\s+MG\s+NB\s+eldref_opamp)\s*$} $text \
+    set count [regsub -line -nocase {^(XOP\s+\S+\s+\S+\s+\S+\s+)VA(\s+MG\s+NB\s+KICK\s+eldref_opamp)\s*$} $text \
         "\\1VA_OFFSET\\2\nVOFFSET VA_OFFSET VA 0" text]
     if {$count != 1} {
         error "$path: no opamp instance XOP with INN on VA"

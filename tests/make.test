@@ -83,4 +83,42 @@ test make-2.3 {PDK_ROOT given on the command line reaches the recipes} -body {
     make_run {} --eval $shown kit_shown PDK_ROOT=$kit
 } -result [list 0 "sky130A $kit"]
 
+# a window without a sizing
+# A copy of the sources that make reads, with a window in spec/ that has no sizing yet.
+set project $work/project
+file mkdir $project
+foreach part {Makefile bin tcl spec views xschem layout benches} {
+    file copy $part $project/$part
+}
+file copy tests/cases/spec/window_1v5_1v9.yaml $project/spec/window_1v5_1v9.yaml
+
+test make-3.1 {make names the command that sizes a window in spec/ without a sizing} -body {
+    lassign [make_run [list PDK_ROOT $kit] -n -C $project] code output
+    list $code [stop_message $output]
+} -result {2 {views/window_1v5_1v9.sizing.yaml is missing; write it with bin/eldref size spec/window_1v5_1v9.yaml}}
+
+test make-3.2 {make all and make windows stop the same way} -body {
+    set result {}
+    foreach goal {all windows} {
+        lassign [make_run [list PDK_ROOT $kit] -n -C $project $goal] code output
+        lappend result $code [string match "*bin/eldref size spec/window_1v5_1v9.yaml*" [stop_message $output]]
+    }
+    return $result
+} -result {2 1 2 1}
+
+test make-3.3 {the default window's missing sizing names its own command} -body {
+    file delete $project/spec/window_1v5_1v9.yaml $project/views/eldref_bgr.sizing.yaml
+    lassign [make_run [list PDK_ROOT $kit] -n -C $project layouts] code output
+    list $code [stop_message $output]
+} -result {2 {views/eldref_bgr.sizing.yaml is missing; write it with bin/eldref size spec/eldref_bgr.yaml}}
+
+test make-3.4 {with every sizing in place make goes ahead} -body {
+    file copy views/eldref_bgr.sizing.yaml $project/views/eldref_bgr.sizing.yaml
+    lindex [make_run [list PDK_ROOT $kit] -n -C $project] 0
+} -result 0
+
+test make-3.5 {make -B goes ahead with every sizing in place, as CI calls it} -body {
+    lindex [make_run [list PDK_ROOT $kit] -n -B -C $project schematics] 0
+} -result 0
+
 cleanupTests

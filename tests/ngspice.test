@@ -213,20 +213,69 @@ test ngspice-5.3 {ELDREF_JOBS=0 is an error} -setup {
     array set env $saved
 } -returnCodes error -match regexp -result {^ELDREF_JOBS is '0', it must be a whole number}
 
-test ngspice-5.4 {the default count is the cores' count after a run has set OMP_NUM_THREADS to 1} -setup {
+test ngspice-5.4 {the default count is half the cores, rounded up, after a run has set OMP_NUM_THREADS to 1} -setup {
     set saved [array get env ELDREF_JOBS]
     set threads [array get env OMP_NUM_THREADS]
     unset -nocomplain env(ELDREF_JOBS)
     set env(OMP_NUM_THREADS) 1
 } -body {
-    expr {[eldref::ngspice::workers] == [exec env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc]}
+    set cores [exec env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc]
+    expr {[eldref::ngspice::workers] == ($cores + 1) / 2}
 } -cleanup {
     unset -nocomplain env(OMP_NUM_THREADS)
     array set env $saved
     array set env $threads
 } -result 1
 
-test ngspice-5.4 {ELDREF_JOBS is as it was before the worker tests} -body {
+# Stand-ins for nproc, found first on the path, print a given count or fail.
+proc counted {name script} {
+    global work env
+    set folder [file normalize $work/nproc_$name]
+    file mkdir $folder
+    write_text $folder/nproc "#!/bin/sh\n$script\n"
+    file attributes $folder/nproc -permissions 0755
+    set saved [array get env]
+    unset -nocomplain env(ELDREF_JOBS)
+    set env(PATH) $folder:$env(PATH)
+    try {
+        return [eldref::ngspice::workers]
+    } finally {
+        unset env(PATH)
+        array set env $saved
+    }
+}
+
+test ngspice-5.5 {one core gives one worker} -body {
+    counted one {echo 1}
+} -result 1
+
+test ngspice-5.6 {two, three and eight cores give one, two and four workers} -body {
+    list [counted two {echo 2}] [counted three {echo 3}] [counted eight {echo 8}]
+} -result {1 2 4}
+
+test ngspice-5.7 {nproc is asked with OMP_NUM_THREADS unset} -setup {
+    set threads [array get env OMP_NUM_THREADS]
+    set env(OMP_NUM_THREADS) 1
+} -body {
+    counted threads {if [ -n "${OMP_NUM_THREADS+set}" ]; then echo 1; else echo 6; fi}
+} -cleanup {
+    unset -nocomplain env(OMP_NUM_THREADS)
+    array set env $threads
+} -result 3
+
+test ngspice-5.8 {an nproc that prints no number is an error} -body {
+    counted garbled {echo six}
+} -returnCodes error -result {nproc gave 'six', not a number of cores; set ELDREF_JOBS to the number of workers}
+
+test ngspice-5.9 {an nproc that prints zero is an error} -body {
+    counted zero {echo 0}
+} -returnCodes error -match glob -result {nproc gave '0', not a number of cores;*}
+
+test ngspice-5.10 {an nproc that fails is an error} -body {
+    counted failing {echo broken >&2; exit 1}
+} -returnCodes error -match glob -result {cannot count the cores with nproc (*broken*); set ELDREF_JOBS*}
+
+test ngspice-5.11 {ELDREF_JOBS is as it was before the worker tests} -body {
     expr {[array get env ELDREF_JOBS] eq $jobs_before}
 } -result 1
 

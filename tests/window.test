@@ -5,6 +5,7 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 cd $root
 lappend auto_path [file join $root tcl]
 package require eldref
+package require yaml
 set cases tests/cases/spec
 set work build/test/window
 file delete -force $work
@@ -201,11 +202,11 @@ test window-3.5 {only the about text that names the supply range changes} -body 
 
 # 1.85 to 1.95 V, finding V6
 
-test window-4.1 {tt and the middle tc supply sit at the 1.85 V low end} -body {
+test window-4.1 {tt and the middle tc supply sit at the 1.85 V low end, which tc lists once} -body {
     eldref limits $cases/window_1v85_1v95.yaml -o $work/window_1v85_1v95.limits.toml
     set text [slurp $work/window_1v85_1v95.limits.toml]
     list [dict get [lindex [tables corner $text] 0] vdd] [dict get [lindex [tables spec $text] 0] at vdd]
-} -result {1.85 {1.85 1.85 1.95}}
+} -result {1.85 {1.85 1.95}}
 
 test window-4.2 {no corner or at supply lies outside 1.85 to 1.95 V} -body {
     set text [slurp $work/window_1v85_1v95.limits.toml]
@@ -219,7 +220,37 @@ test window-4.2 {no corner or at supply lies outside 1.85 to 1.95 V} -body {
 test window-4.3 {a window below 1.8 V puts tt at its high end} -body {
     set text [eldref::window::limits $default 1.2 1.6]
     list [dict get [lindex [tables corner $text] 0] vdd] [dict get [lindex [tables spec $text] 0] at vdd]
-} -result {1.6 {1.2 1.6 1.6}}
+} -result {1.6 {1.2 1.6}}
+
+# windows that end at 1.8 V
+
+test window-4.4 {a window of 1.6 to 1.8 V judges tc at 1.6 V and 1.8 V, each once} -body {
+    set run [eldref limits $cases/window_1v6_1v8.yaml -o $work/window_1v6_1v8.limits.toml]
+    list {*}$run [dict get [row_supplies [slurp $work/window_1v6_1v8.limits.toml]] tc]
+} -result {0 {} {1.6 1.8}}
+
+test window-4.5 {a window of 1.8 to 1.95 V judges tc at 1.8 V and 1.95 V, each once} -body {
+    set run [eldref limits $cases/window_1v8_1v95.yaml -o $work/window_1v8_1v95.limits.toml]
+    list {*}$run [dict get [row_supplies [slurp $work/window_1v8_1v95.limits.toml]] tc]
+} -result {0 {} {1.8 1.95}}
+
+test window-4.6 {no at list of either window holds a supply twice} -body {
+    set result {}
+    foreach window {window_1v6_1v8 window_1v8_1v95} {
+        dict for {row supplies} [row_supplies [slurp $work/$window.limits.toml]] {
+            if {[llength [lsort -unique -real $supplies]] != [llength $supplies]} {
+                lappend result $window $row $supplies
+            }
+        }
+    }
+    return $result
+} -result {}
+
+test window-4.7 {the 1.8 V end keeps its corners, tt among them, at 1.8 V} -body {
+    list [corner_supplies [slurp $work/window_1v6_1v8.limits.toml]] \
+        [corner_supplies [slurp $work/window_1v8_1v95.limits.toml]]
+} -result {{tt 1.8 ss 1.6 ff 1.8 sf 1.6 fs 1.6 ss_rlow 1.6 sf_rlow 1.6 ff_rhigh 1.6}\
+    {tt 1.8 ss 1.8 ff 1.95 sf 1.8 fs 1.8 ss_rlow 1.8 sf_rlow 1.8 ff_rhigh 1.8}}
 
 # default window
 
@@ -311,30 +342,176 @@ test window-6.10 {limits without a spec prints the usage with status 2} -body {
 
 # line and temp benches of a window
 
+proc listed_supplies {path} {
+    if {![regexp -line {^set supplies = \( ([^)]*) \)$} [slurp $path] -> supplies]} {
+        error "$path lists no supplies"
+    }
+    return $supplies
+}
+
 proc sweep {path pattern} {
     regexp -line -inline "^dc $pattern .*\$" [slurp $path]
 }
 
-test window-7.1 {the second window's line bench sweeps its own ends in twelve points} -body {
-    eldref::window::benches [eldref::spec::read spec/eldref_bgr_1v62_1v95.yaml] benches $work/benches
-    sweep $work/benches/line.sp vdd
-} -result {{dc vdd 1.62 1.95 0.03}}
+test window-7.1 {the default line bench lists twelve supplies from 1.4 V to 1.95 V} -body {
+    listed_supplies benches/line.sp
+} -result {1.4 1.45 1.5 1.55 1.6 1.65 1.7 1.75 1.8 1.85 1.9 1.95}
 
-test window-7.2 {the temp bench of a window of 0 to 100 C sweeps and divides by its own range} -body {
+test window-7.2 {the second window's line bench lists its own twelve supplies} -body {
+    eldref::window::benches [eldref::spec::read spec/eldref_bgr_1v62_1v95.yaml] benches $work/benches
+    listed_supplies $work/benches/line.sp
+} -result {1.62 1.65 1.68 1.71 1.74 1.77 1.8 1.83 1.86 1.89 1.92 1.95}
+
+test window-7.3 {the temp bench of a window of 0 to 100 C sweeps and divides by its own range} -body {
     set spec [dict merge [eldref::spec::read spec/eldref_bgr.yaml] {temp_min 0.0 temp_max 100.0}]
     eldref::window::benches $spec benches $work/benches_0_100
     set text [slurp $work/benches_0_100/temp.sp]
     list [sweep $work/benches_0_100/temp.sp temp] [string match "*/ 100 *" $text] [string match "*/ 165 *" $text]
 } -result {{{dc temp 0 100 5}} 1 0}
 
-test window-7.3 {a line template without the default sweep is refused by its path} -body {
+test window-7.4 {a line template without the default supplies is refused by its path} -body {
     file mkdir $work/garbled
     set text [slurp benches/line.sp]
     set channel [open $work/garbled/line.sp w]
-    puts -nonewline $channel [string map {{dc vdd 1.4 1.95 0.05} {dc vdd 1.4 1.95 0.01}} $text]
+    puts -nonewline $channel [string map {{ 1.9 1.95 )} { 1.9 1.96 )}} $text]
     close $channel
     file copy -force benches/temp.sp $work/garbled/temp.sp
     eldref::window::benches [eldref::spec::read spec/eldref_bgr_1v62_1v95.yaml] $work/garbled $work/garbled_out
-} -returnCodes error -match glob -result {*garbled/line.sp holds no 'dc vdd 1.4 1.95 0.05'*}
+} -returnCodes error -match glob -result {*garbled/line.sp holds no 'set supplies = ( 1.4 1.45 *1.9 1.95 )'*}
+
+test window-7.5 {the default window's written line bench is the template itself} -body {
+    eldref::window::benches [eldref::spec::read spec/eldref_bgr.yaml] benches $work/default_benches
+    expr {[slurp $work/default_benches/line.sp] eq [slurp benches/line.sp]}
+} -result 1
+
+# Windows whose eleven steps have no exact six-digit value. With its step printed by %g, the
+# dc sweep of 1.5 to 1.95 V stopped at 1.909 V.
+set uneven {window_1v5_1v95 window_1v43_1v9}
+foreach window $uneven {
+    eldref::window::benches [eldref::spec::read $cases/$window.yaml] benches $work/$window/benches
+}
+
+test window-7.6 {1.5 to 1.95 V lists twelve supplies that end at 1.95 V} -body {
+    set supplies [listed_supplies $work/window_1v5_1v95/benches/line.sp]
+    list [llength $supplies] [lindex $supplies 0] [lindex $supplies end]
+} -result {12 1.5 1.95}
+
+test window-7.7 {1.43 to 1.9 V lists twelve supplies that end at 1.9 V} -body {
+    set supplies [listed_supplies $work/window_1v43_1v9/benches/line.sp]
+    list [llength $supplies] [lindex $supplies 0] [lindex $supplies end]
+} -result {12 1.43 1.9}
+
+test window-7.8 {the listed supplies rise in even steps within 10 uV} -body {
+    set result {}
+    foreach window $uneven {
+        set supplies [listed_supplies $work/$window/benches/line.sp]
+        set step [expr {([lindex $supplies end] - [lindex $supplies 0]) / 11.0}]
+        set worst 0
+        foreach low [lrange $supplies 0 end-1] high [lrange $supplies 1 end] {
+            set worst [expr {max($worst, abs($high - $low - $step))}]
+        }
+        lappend result $window [expr {$worst < 1e-5}]
+    }
+    return $result
+} -result {window_1v5_1v95 1 window_1v43_1v9 1}
+
+# The written decks run on the stand-in core, with VREF moving 0.039 mV over each window.
+# Each run prints its last VDD and ngspice's own reading of the top supply with 17 digits,
+# which are equal only if the last point is the top supply exactly.
+proc window_top {window} {
+    global cases
+    dict get [yaml::yaml2dict -file $cases/$window.yaml] supply max_v
+}
+
+set line_runs {}
+foreach window $uneven {
+    set spec [eldref::spec::read $cases/$window.yaml]
+    set slope [expr {0.039e-3 / ([dict get $spec vdd_max] - [dict get $spec vdd_min])}]
+    set core [string map [list @LEVEL@ 0.6 @TEMPCO@ 0 @LINE@ $slope] [slurp tests/cases/bench/standin.spice]]
+    set channel [open $work/$window/standin.spice w]
+    puts -nonewline $channel $core
+    close $channel
+
+    set lines [split [slurp $work/$window/benches/line.sp] \n]
+    set deck [join [list [lindex $lines 0] ".temp 27" ".param vdd=1.8" \
+        ".include [file normalize $work/$window/standin.spice]" {*}[lrange $lines 1 end]] \n]
+    set probe [join [list "set numdgt = 17" "let last_vdd = vdd_point\[length(vdd_point) - 1\]" \
+        "let top_vdd = [window_top $window]" "print last_vdd top_vdd" .endc] \n]
+    if {[string first \n.endc $deck] < 0} {
+        error "$work/$window/benches/line.sp has no .endc"
+    }
+    dict set line_runs $window [string map [list \n.endc \n$probe] $deck]
+}
+if {[catch {eldref::ngspice::run_all $work/line_runs $line_runs} line_logs]} {
+    set line_failure $line_logs
+    set line_logs {}
+}
+
+proc line_log {window} {
+    global line_logs line_failure
+    if {![dict exists $line_logs $window]} {
+        error "no stand-in run of $window: $line_failure"
+    }
+    dict get $line_logs $window
+}
+
+proc printed {log name} {
+    if {![regexp -line "^$name = (\\S+)\$" $log -> value]} {
+        error "no $name in the log"
+    }
+    return $value
+}
+
+foreach {number window top} {9 window_1v5_1v95 1.95 10 window_1v43_1v9 1.9} {
+    test window-7.$number.1 "the last point of $window is its top supply exactly" -body {
+        set log [line_log $window]
+        set last [printed $log last_vdd]
+        list [expr {$last eq [printed $log top_vdd]}] [expr {abs($last - $top) < 1e-12}]
+    } -result {1 1}
+
+    test window-7.$number.2 "$window prints a line figure of 0.039 mV" -body {
+        printed [line_log $window] dvref_mv
+    } -result 0.039
+}
+
+# sign-off configuration
+
+# as_printed of a bench, read from the [[bench]] block that names it
+proc as_printed {text bench} {
+    foreach block [lrange [split [string map {[[ \x01} $text] \x01] 1 end] {
+        if {[regexp -line "^name = \"$bench\"\$" $block]} {
+            if {![regexp -line {^as_printed\s*=(.*)$} $block -> value]} {
+                return {}
+            }
+            return [lindex [eldref::window::value $value] 0]
+        }
+    }
+    error "no bench $bench"
+}
+
+test window-8.1 {the default configuration lists dvref_mv under the line bench's as_printed} -body {
+    as_printed [slurp signoff/eldref_bgr.toml] line
+} -result dvref_mv
+
+test window-8.2 {the written configuration of 1.5 to 1.95 V lists dvref_mv too} -body {
+    set run [eldref window $cases/window_1v5_1v95.yaml]
+    set text [slurp build/window_1v5_1v95/window_1v5_1v95.toml]
+    list {*}$run [as_printed $text line] [as_printed $text supply] [as_printed $text temp]
+} -result {0 {} dvref_mv {idd_pd_ua vref_pd_mv} {}}
+
+test window-8.3 {the written configuration names its benches and limits under build/NAME} -body {
+    set text [slurp build/window_1v5_1v95/window_1v5_1v95.toml]
+    list [lindex [split $text \n] 0] [regexp -all -line {^(include|deck) = "build/window_1v5_1v95/} $text]
+} -result {{# written by bin/eldref window from tests/cases/spec/window_1v5_1v95.yaml} 3}
+
+test window-8.4 {the committed second configuration is what the writer gives} -body {
+    expr {[eldref::window::configuration eldref_bgr_1v62_1v95 signoff/eldref_bgr_1v62_1v95.limits.toml \
+        build/eldref_bgr_1v62_1v95 spec/eldref_bgr_1v62_1v95.yaml] eq [slurp signoff/eldref_bgr_1v62_1v95.toml]}
+} -result 1
+
+test window-8.5 {a bench without as_printed reads as none, and an unknown bench is an error} -body {
+    set text [slurp signoff/eldref_bgr.toml]
+    list [as_printed $text dc] [catch {as_printed $text nokit_bench}]
+} -result {{} 1}
 
 cleanupTests

@@ -41,7 +41,7 @@ devices devices {
 # opamp
 
 note 1400 -160 0.4 "opamp"
-subcircuit eldref_opamp XOP 1520 80 {VDD VDD VSS VSS INP VB INN VA OUT MG NB NB}
+subcircuit eldref_opamp XOP 1520 80 {VDD VDD VSS VSS INP VB INN VA OUT MG NB NB KICK KICK}
 
 # arrays
 
@@ -88,6 +88,7 @@ devices devices {
     nfet MN2N 1240 1460 KICK PD VSS
     nfet MKM 1040 1640 MG KICK VSS
     nfet MKC 1240 1640 CG KICK VSS
+    pfet MSPD 1440 1300 S PDB VDD
 }
 
 write_schematic eldref_bgr

@@ -11,6 +11,7 @@ C {devices/ipin.sym} 240 -320 0 0 {name=p3 lab=INP}
 C {devices/ipin.sym} 360 -320 0 0 {name=p4 lab=INN}
 C {devices/opin.sym} 480 -320 0 0 {name=p5 lab=OUT}
 C {devices/ipin.sym} 600 -320 0 0 {name=p6 lab=NB}
+C {devices/ipin.sym} 720 -320 0 0 {name=p7 lab=KICK}
 T {input pair and tail} 0 -160 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8.sym} 40 0 0 0 {name=MIN1
 W=128
@@ -194,3 +195,16 @@ C {devices/lab_pin.sym} 1260 150 0 1 {name=l57 lab=NCB}
 C {devices/lab_pin.sym} 1220 180 0 0 {name=l58 lab=NCB}
 C {devices/lab_pin.sym} 1260 210 0 1 {name=l59 lab=VSS}
 C {devices/lab_pin.sym} 1260 180 0 1 {name=l60 lab=VSS}
+T {start-up} 1500 -160 0 0 0.4 0.4 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1540 0 0 0 {name=MKO
+W=0.42
+L=1
+nf=1
+mult=1
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1560 -30 0 1 {name=l61 lab=VDD}
+C {devices/lab_pin.sym} 1520 0 0 0 {name=l62 lab=KICK}
+C {devices/lab_pin.sym} 1560 30 0 1 {name=l63 lab=O1}
+C {devices/lab_pin.sym} 1560 0 0 1 {name=l64 lab=VSS}

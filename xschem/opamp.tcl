@@ -37,4 +37,11 @@ devices opamp {
     nfet MNNC 1240 180 NCB NCB VSS
 }
 
+# start-up
+
+note 1500 -160 0.4 "start-up"
+devices opamp {
+    nfet MKO 1540 0 VDD KICK O1
+}
+
 write_schematic eldref_opamp

@@ -16,12 +16,17 @@ proc eldref::ngspice::workers {} {
         }
         return $count
     }
-    # nproc counts OMP_NUM_THREADS, which start sets to 1 for every run after the first
-    if {[catch {exec env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc} count] ||
-            ![string is integer -strict $count]} {
-        return 2
+
+    # Half the cores, rounded up, leave the rest to the other runs of a shared machine. nproc
+    # counts OMP_NUM_THREADS, which start sets to 1 for every run after the first.
+    if {[catch {exec env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc} count]} {
+        error "cannot count the cores with nproc ($count); set ELDREF_JOBS to the number of workers"
     }
-    return $count
+    set count [string trim $count]
+    if {![string is integer -strict $count] || $count < 1} {
+        error "nproc gave '$count', not a number of cores; set ELDREF_JOBS to the number of workers"
+    }
+    return [expr {($count + 1) / 2}]
 }
 
 # The kit's spinit sets the nf and W convention and skips the model checks, so every

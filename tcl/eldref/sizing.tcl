@@ -48,7 +48,7 @@ namespace eval eldref::sizing {
         MRA {0.42 20} MTA {0.42 5} MSP {0.42 20}
         MTB {1 4} MST {1 4} MS1 {4 1} MS2 {4 1}
         MV1P {0.42 1} MV1N {0.42 1} MN1P {0.42 1} MN2P {0.42 1} MN1N {0.42 1} MN2N {0.42 1}
-        MKM {0.42 2} MKC {0.42 2}
+        MKM {0.42 2} MKC {0.42 2} MSPD {0.42 1}
     }
     # opamp input pair: length and least area from the mismatch budget, widths tried
     variable pair_length 2.8
@@ -66,6 +66,7 @@ namespace eval eldref::sizing {
         MF1 {96 8} MF2 {96 8} MFC1 {40 2} MFC2 {40 2}
         MNC1 {80 4} MNC2 {80 4} MNM1 {80 12} MNM2 {80 12}
         MNPC {10 4} MPPC {10 12} MPNC {48 8} MNNC {10 12}
+        MKO {0.42 1}
     }
 
     # The cascode bias sink is an NMOS in weak inversion and needs four thermal

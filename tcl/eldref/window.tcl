@@ -1,6 +1,7 @@
 namespace eval eldref::window {
     variable default_window {1.4 1.95}
     variable typical 1.8
+    variable line_points 12
     variable escapes {b \b t \t n \n f \f r \r \" \" \\ \\}
 }
 
@@ -244,10 +245,14 @@ proc eldref::window::limits {text vdd_min vdd_max} {
         } elseif {$kind eq "corner" && [regexp {^(\s*vdd\s*=\s*)([^\s#]+)(.*)$} $line -> head given tail]} {
             set line $head[supply $number $given $vdd_min $vdd_max]$tail
         } elseif {[regexp {^(\s*at\s*=.*\mvdd\s*=\s*\[)([^\]]*)(\].*)$} $line -> head given tail]} {
+            # a supply that the window moves onto another is judged once
             set supplies {}
             foreach item [split $given ,] {
                 if {[string trim $item] ne ""} {
-                    lappend supplies [supply $number [string trim $item] $vdd_min $vdd_max]
+                    set moved [supply $number [string trim $item] $vdd_min $vdd_max]
+                    if {$moved ni $supplies} {
+                        lappend supplies $moved
+                    }
                 }
             }
             set line $head[join $supplies {, }]$tail
@@ -270,16 +275,25 @@ proc eldref::window::limits {text vdd_min vdd_max} {
 
 # benches
 
+# The line bench's supplies, evenly spread with both ends as the specification gives them,
+# so that the last point is the top supply exactly.
+proc eldref::window::supplies {vdd_min vdd_max} {
+    variable line_points
+    set last [expr {$line_points - 1}]
+    set result [list [volts $vdd_min]]
+    for {set point 1} {$point < $last} {incr point} {
+        lappend result [format %.6g [expr {$vdd_min + ($vdd_max - $vdd_min) * $point / double($last)}]]
+    }
+    lappend result [volts $vdd_max]
+}
+
 # The line and temp benches of the default window are the templates; another window's
-# copies sweep its own supply and temperature ends, read from its specification. The line
-# sweep takes twelve points at any window.
+# copies take its own supply and temperature ends, read from its specification.
 proc eldref::window::benches {spec template_folder output_folder} {
     variable default_window
-    lassign $default_window low high
-    set step [format %g [expr {([dict get $spec vdd_max] - [dict get $spec vdd_min]) / 11.0}]]
     set replacements [dict create \
-        line.sp [list "dc vdd $low $high [format %g [expr {($high - $low) / 11.0}]]\n" \
-            "dc vdd [dict get $spec vdd_min] [dict get $spec vdd_max] $step\n"] \
+        line.sp [list "set supplies = ( [supplies {*}$default_window] )\n" \
+            "set supplies = ( [supplies [dict get $spec vdd_min] [dict get $spec vdd_max]] )\n"] \
         temp.sp [list "dc temp -40 125 " "dc temp [format %g [dict get $spec temp_min]] [format %g [dict get $spec temp_max]] " \
             "/ 165 " "/ [format %g [expr {[dict get $spec temp_max] - [dict get $spec temp_min]}]] "]]
     file mkdir $output_folder
@@ -313,7 +327,7 @@ proc eldref::window::configuration {name limits folder source} {
     foreach {cell drawn ports} {
         eldref_pnp_array 1 "E1 E8 EREF VSS"
         eldref_res_array 1 "VA VB E8 VREF VSS"
-        eldref_opamp 0 "VDD VSS INP INN OUT NB"
+        eldref_opamp 0 "VDD VSS INP INN OUT NB KICK"
         eldref_bgr 0 "VDD VSS VREF PD"
     } {
         lappend lines {[[cell]]} "name = \"$cell\""
@@ -325,8 +339,14 @@ proc eldref::window::configuration {name limits folder source} {
     foreach {bench deck} [list dc benches/dc.sp temp $folder/benches/temp.sp line $folder/benches/line.sp \
             psrr benches/psrr.sp supply benches/supply.sp noise benches/noise.sp] {
         lappend lines {[[bench]]} "name = \"$bench\"" "deck = \"$deck\""
-        if {$bench eq "supply"} {
-            lappend lines {as_printed = ["idd_pd_ua", "vref_pd_mv"]}
+        # signoff refuses a figure below 0.1 mV as lacking its prefix unless it is listed here
+        switch -- $bench {
+            line {
+                lappend lines {as_printed = ["dvref_mv"]}
+            }
+            supply {
+                lappend lines {as_printed = ["idd_pd_ua", "vref_pd_mv"]}
+            }
         }
         lappend lines ""
     }

@@ -17,14 +17,32 @@ The sizing of a window is written by the engine from its specification in spec/.
 bin/eldref size spec/eldref_bgr.yaml
 ```
 
-This writes views/eldref_bgr.sizing.yaml, which the layout generators and schematic scripts read. The engine nulls the temperature coefficient on the simulated core, which takes a minute or two a window. `make sizing` writes the sizing of every window in spec/, and `make check-sizing` fails when a committed sizing differs from what the engine writes now.
+This writes views/eldref_bgr.sizing.yaml, which the layout generators and schematic scripts read. The engine nulls the temperature coefficient on the simulated core, which takes a minute or two a window. `make sizing` writes the sizing of every window in spec/, and `make check-sizing` fails when a committed sizing differs from what the engine writes now. `make` itself never sizes a window, and it stops with the command to run when a window in spec/ has no sizing yet.
 
 | Command | Does |
 |---|---|
-| `bin/eldref window SPEC` | a window's benches and sign-off configuration under build/NAME |
+| `bin/eldref size SPEC [-o FILE] [-first]` | a window's sizing, by default views/NAME.sizing.yaml, and with `-first` the sizing before the null |
+| `bin/eldref limits SPEC [-o FILE]` | a window's limits from the default rows, by default build/NAME/NAME.limits.toml |
+| `bin/eldref window SPEC` | a window's benches, limits and sign-off configuration under build/NAME |
 | `make loop` | return ratio, phase and gain margin, opamp gain and output conductance of the schematic at every corner and supply end |
 | `make crossings` | VREF at every crossing of process, temperature end, supply end and passives for each window, and PSRR at sf, -40 °C and 1.35 V |
 | `make studies` | the studies outside CI: resistor R(T), loop step, start-up with opamp offset, noise contributors, the mismatch budget and the temp bench at three steps |
+
+bin/eldref runs from any folder. It reads SPEC and FILE from the folder it is started in, writes its default outputs under the project root and names each file in its messages by its path in the project. Before it simulates anything it refuses a specification that it cannot read, a FILE that is a folder or the specification itself, and an output in a folder that it cannot write. The first line of a sizing names the specification by its path in the project, so a sizing written from another folder still passes `make check-sizing`. A specification outside the project is named by its full path, which `make check-sizing` does not accept, so a sizing to be committed is written from spec/.
+
+## A new window
+
+A window is a specification in spec/, with the keys of doc/design.rst, section Specification, and a name key equal to its file name. These steps take it to a signed-off schematic.
+
+```
+bin/eldref size spec/NAME.yaml
+make
+signoff run build/NAME/NAME.toml
+```
+
+`bin/eldref size` writes views/NAME.sizing.yaml, or refuses a window that misses a headroom rule and names the corner and the missing millivolts. `make` types out, draws and netlists the window under build/NAME from that sizing and ends with `bin/eldref window`, which writes the window's line and temp benches, its limits and its configuration build/NAME/NAME.toml. `signoff run` then signs off the window against those limits, which carry the rows of the default window to its own supply ends.
+
+`bin/eldref limits` and `bin/eldref window` write the same limits and configuration without the build, for a look at the rows and benches. A single bench runs with `signoff sim build/NAME/NAME.toml BENCH --schematic --corner tt`. Commit views/NAME.sizing.yaml with the specification, because `make check-sizing` sizes every window in spec/ and fails on one without a committed sizing. CI signs off only the two windows of signoff/.
 
 ## Tools
 
@@ -37,7 +55,13 @@ This writes views/eldref_bgr.sizing.yaml, which the layout generators and schema
 | tclsh with tcllib | the sizing engine and tests |
 | signoff | the project's sign-off |
 
-The kit is found through `PDK_ROOT`, with `PDK` set to sky130A.
+| Variable | Sets | Default |
+|---|---|---|
+| `PDK_ROOT` | the folder that holds the kit | none, and `make` stops without it |
+| `PDK` | the kit | sky130A |
+| `ELDREF_JOBS` | ngspice runs at a time in the sizing engine, the tests and the studies | half the cores that `nproc` counts, rounded up |
+
+The default of `ELDREF_JOBS` leaves half of a shared machine to its other runs. .ci/run sets it to every core, because the CI machine runs nothing else.
 
 ## Sign-off
 
