@@ -19,7 +19,8 @@ MAGIC = magic -dnull -noconsole -rcfile $(MAGICRC)
 XSCHEM = xschem -q -x -n -s --rcfile xschem/xschemrc
 SIZING = views/eldref_bgr.sizing.yaml
 ARRAYS = eldref_pnp_array eldref_res_array
-CELLS = $(ARRAYS) eldref_opamp eldref_bgr
+CAPACITORS = eldref_cap_cc eldref_cap_co
+CELLS = $(ARRAYS) eldref_opamp eldref_mirror eldref_startup $(CAPACITORS) eldref_bgr
 WINDOWS = $(basename $(notdir $(wildcard spec/*.yaml)))
 ENGINE = bin/eldref $(wildcard tcl/eldref/*.tcl)
 
@@ -53,7 +54,9 @@ views/%.sizing.yaml:
 
 # layouts
 
-layouts: $(ARRAYS:%=build/eldref_bgr/gds/%.gds)
+LAYOUTS = $(ARRAYS) eldref_mirror $(CAPACITORS)
+
+layouts: $(LAYOUTS:%=build/eldref_bgr/gds/%.gds)
 
 # magic exits with status 0 after a tcl error, so the rule looks for its output
 build/eldref_bgr/gds/eldref_pnp_array.gds: layout/pnp_array.tcl $(SIZING)
@@ -68,9 +71,22 @@ build/eldref_bgr/gds/eldref_res_array.gds: layout/res_array.tcl $(SIZING)
 	$(MAGIC) layout/res_array.tcl </dev/null
 	test -s $@
 
+build/eldref_bgr/gds/eldref_mirror.gds: layout/mirror.tcl $(SIZING)
+	@mkdir -p build/eldref_bgr/gds build/eldref_bgr/mag
+	rm -f $@
+	$(MAGIC) layout/mirror.tcl </dev/null
+	test -s $@
+
+# one run of layout/caps.tcl writes both capacitor cells
+$(CAPACITORS:%=build/eldref_bgr/gds/%.gds) &: layout/caps.tcl $(SIZING)
+	@mkdir -p build/eldref_bgr/gds build/eldref_bgr/mag
+	rm -f $(CAPACITORS:%=build/eldref_bgr/gds/%.gds)
+	$(MAGIC) layout/caps.tcl </dev/null
+	for layout in $(CAPACITORS); do test -s build/eldref_bgr/gds/$$layout.gds || exit 1; done
+
 # schematics and netlists
 
-schematics: xschem/eldref_pnp_array.sch xschem/eldref_res_array.sch xschem/eldref_opamp.sch xschem/eldref_bgr.sch
+schematics: $(CELLS:%=xschem/%.sch)
 
 xschem/eldref_pnp_array.sch: xschem/pnp_array.tcl $(SIZING)
 	tclsh xschem/pnp_array.tcl
@@ -82,13 +98,24 @@ xschem/eldref_res_array.sch: xschem/res_array.tcl $(SIZING)
 xschem/eldref_opamp.sch: xschem/opamp.tcl xschem/typeset.tcl xschem/eldref_opamp.sym $(SIZING)
 	tclsh xschem/opamp.tcl
 
+xschem/eldref_mirror.sch: xschem/mirror.tcl xschem/typeset.tcl xschem/eldref_mirror.sym $(SIZING)
+	tclsh xschem/mirror.tcl
+
+xschem/eldref_startup.sch: xschem/startup.tcl xschem/typeset.tcl xschem/eldref_startup.sym $(SIZING)
+	tclsh xschem/startup.tcl
+
+# one script types out both capacitors
+$(CAPACITORS:%=xschem/%.sch) &: xschem/caps.tcl xschem/typeset.tcl $(CAPACITORS:%=xschem/%.sym) $(SIZING)
+	tclsh xschem/caps.tcl
+
 xschem/eldref_bgr.sch: xschem/bgr.tcl xschem/typeset.tcl $(CELLS:%=xschem/%.sym) $(SIZING)
 	tclsh xschem/bgr.tcl
 
 netlists: $(CELLS:%=build/eldref_bgr/netlist/%.spice)
 
 # xschem writes the subcircuits of eldref_bgr's children into the same netlist
-build/eldref_bgr/netlist/eldref_bgr.spice: xschem/eldref_opamp.sch xschem/eldref_opamp.sym $(ARRAYS:%=xschem/%.sch) $(ARRAYS:%=xschem/%.sym)
+CHILDREN = $(filter-out eldref_bgr,$(CELLS))
+build/eldref_bgr/netlist/eldref_bgr.spice: $(CHILDREN:%=xschem/%.sch) $(CHILDREN:%=xschem/%.sym)
 
 build/eldref_bgr/netlist/%.spice: xschem/%.sch xschem/%.sym
 	@mkdir -p build/eldref_bgr/netlist $(HOME)/.xschem
@@ -102,13 +129,14 @@ build/eldref_bgr/netlist/%.spice: xschem/%.sch xschem/%.sym
 # own sizing. xschem takes a child's schematic from beside its symbol, so the project's
 # symbols are copied beside the window's schematics, which come first on the library path.
 OTHER_WINDOWS = $(filter-out eldref_bgr,$(WINDOWS))
-WINDOW_SOURCES = layout/pnp_array.tcl layout/res_array.tcl $(wildcard xschem/*.tcl xschem/*.sym) $(ENGINE) benches/line.sp benches/temp.sp
+SCRIPTS = pnp_array res_array opamp mirror startup caps bgr
+WINDOW_SOURCES = $(wildcard layout/*.tcl xschem/*.tcl xschem/*.sym) $(ENGINE) benches/line.sp benches/temp.sp
 
 windows: $(OTHER_WINDOWS:%=build/%/built)
 
 build/%/built: views/%.sizing.yaml spec/%.yaml $(WINDOW_SOURCES)
 	rm -rf build/$* && mkdir -p build/$*/xschem build/$*/netlist $(HOME)/.xschem
-	for script in pnp_array res_array opamp bgr; do \
+	for script in $(SCRIPTS); do \
 		ELDREF_SIZING=$< ELDREF_SCHEMATICS=build/$*/xschem tclsh xschem/$$script.tcl || exit 1; \
 	done
 	cp xschem/*.sym build/$*/xschem/
@@ -118,20 +146,22 @@ build/%/built: views/%.sizing.yaml spec/%.yaml $(WINDOW_SOURCES)
 			-o build/$*/netlist -N $$cell.spice build/$*/xschem/$$cell.sch || exit 1; \
 		grep -q "^\.subckt $$cell " build/$*/netlist/$$cell.spice || exit 1; \
 	done
-	for array in pnp_array res_array; do \
-		ELDREF_SIZING=$< ELDREF_BUILD=build/$* $(MAGIC) layout/$$array.tcl </dev/null; \
+	for generator in pnp_array res_array mirror caps; do \
+		ELDREF_SIZING=$< ELDREF_BUILD=build/$* $(MAGIC) layout/$$generator.tcl </dev/null; \
 	done
-	test -s build/$*/gds/eldref_pnp_array.gds && test -s build/$*/gds/eldref_res_array.gds
+	for layout in $(LAYOUTS); do test -s build/$*/gds/$$layout.gds || exit 1; done
 	bin/eldref window spec/$*.yaml
 	touch $@
 
 # checks and tests
 
-check-layout: build/eldref_bgr/mag/eldref_pnp_array.mag
+check-layout: $(ARRAYS:%=build/eldref_bgr/mag/%.mag)
 	$(MAGIC) checks/guard_ring.tcl </dev/null | tee build/check-layout.out
 	grep -q '^PASS guard_ring' build/check-layout.out
+	$(MAGIC) checks/resistor_array.tcl </dev/null | tee -a build/check-layout.out
+	grep -q '^PASS resistor_array' build/check-layout.out
 
-build/eldref_bgr/mag/eldref_pnp_array.mag: build/eldref_bgr/gds/eldref_pnp_array.gds
+$(ARRAYS:%=build/eldref_bgr/mag/%.mag): build/eldref_bgr/mag/%.mag: build/eldref_bgr/gds/%.gds
 
 test: all check-sizing
 	tclsh tests/all.tcl

@@ -64,10 +64,11 @@ foreach name {SIGNOFF_DIR SIGNOFF_NETLIST SIGNOFF_HEADER} {
 }
 set folder [file normalize $env(SIGNOFF_DIR)]
 
-# hold sources, one for each node that any state holds
-proc node {name} {
-    expr {$name eq "VREF" ? "vref" : "xdut.[string tolower $name]"}
-}
+# held nodes
+# Each net is found by reading the netlist under test, in eldref_bgr itself or inside one of
+# its cells, such as S in the start-up cell XSU. A flat netlist that labels the nets at the
+# top of eldref_bgr gives them there.
+set connections {vdd 0 vref pd}
 set held {}
 dict for {state holds} $states {
     dict for {name level} $holds {
@@ -76,10 +77,21 @@ dict for {state holds} $states {
         }
     }
 }
+if {[catch {
+    set lines [eldref::ngspice::netlist_lines $env(SIGNOFF_NETLIST)]
+    foreach name [concat $held VA EREF] {
+        dict set nodes $name [eldref::ngspice::node_path $lines eldref_bgr xdut $connections $name]
+    }
+} message]} {
+    fail "$message, in $env(SIGNOFF_NETLIST)"
+}
+set probes [list v(vref) v([dict get $nodes VA]) v([dict get $nodes EREF])]
+
+# hold sources, one for each node that any state holds
 set sources {}
 foreach name $held {
     set tag [string tolower $name]
-    set net [node $name]
+    set net [dict get $nodes $name]
     lappend sources "venable_$tag enable_$tag 0 0" "vlevel_$tag level_$tag 0 0" "vfollow_$tag follow_$tag 0 0" \
         "bhold_$tag $net 0 i = 10m * v(hold) * v(enable_$tag) * (v($net) - v(level_$tag) - v(follow_$tag) * v(vdd))"
 }
@@ -107,7 +119,7 @@ dict for {state holds} $states {
     }
     lappend control "alter @venable_pd\[dc\] = [expr {$state eq "pd_release"}]" \
         "tran 0.1u ${stop_us}u uic" \
-        "wrdata $state.data v(vref) v(xdut.va) v(xdut.eref)" \
+        "wrdata $state.data [join $probes]" \
         "destroy all"
 }
 
@@ -115,11 +127,11 @@ set deck [file join $folder startup.sp]
 set channel [open $deck w]
 puts $channel [string map [list @HEADER@ $env(SIGNOFF_HEADER) @CELLS@ $env(SIGNOFF_NETLIST) \
         @RAMP@ ${ramp_us}u @RELEASE@ ${pd_release_us}u @SOURCES@ [join $sources \n] \
-        @CONTROL@ [join $control \n]] {* eldref_bgr start-up from each initial state
+        @CONTROL@ [join $control \n] @CONNECTIONS@ [join $connections]] {* eldref_bgr start-up from each initial state
 .include @HEADER@
 .include @CELLS@
 vdd vdd 0 pwl(0 0 @RAMP@ {vdd})
-xdut vdd 0 vref pd eldref_bgr
+xdut @CONNECTIONS@ eldref_bgr
 cl vref 0 1p
 
 * holds, released at the end of the ramp
@@ -153,7 +165,7 @@ if {$problem ne ""} {
 
 # figures
 dict for {state holds} $states {
-    if {[catch {eldref::ngspice::columns [file join $folder $state.data] {time v(vref) v(xdut.va) v(xdut.eref)}} data]} {
+    if {[catch {eldref::ngspice::columns [file join $folder $state.data] [concat time $probes]} data]} {
         fail $data
     }
     if {[catch {eldref::settle::measure [dict get $data time] [dict get $data v(vref)] $low $high} result]} {
@@ -168,7 +180,8 @@ dict for {state holds} $states {
     puts "settle_us = [format %.3f [dict get $result settle_us]]"
     puts "vref_peak_v = [format %.4f [dict get $result peak_v]]"
     if {$state eq "ramp"} {
-        set margin [expr {1000 * ([lindex [dict get $data v(xdut.va)] end] - [lindex [dict get $data v(xdut.eref)] end])}]
+        lassign $probes -> va eref
+        set margin [expr {1000 * ([lindex [dict get $data $va] end] - [lindex [dict get $data $eref] end])}]
         puts "release_margin_mv = [format %.1f $margin]"
     }
 }

@@ -8,7 +8,7 @@ The whole core exists as an xschem schematic and is proved in ngspice at every c
 Sizing engine
 -------------
 
-``bin/eldref size SPEC`` turns a specification into views/NAME.sizing.yaml, which both array generators and both schematic scripts read. The engine is the Tcl package eldref in tcl/eldref. Every figure it uses comes from ngspice operating points of the kit's devices, never from a model card or a typed constant. ``make sizing`` writes the sizing of every window in spec/, and ``make check-sizing`` writes them again into build/views and fails when one differs from the committed file. CI runs the latter.
+``bin/eldref size SPEC`` turns a specification into views/NAME.sizing.yaml, which both array generators and every schematic script read. The engine is the Tcl package eldref in tcl/eldref. Every figure it uses comes from ngspice operating points of the kit's devices, never from a model card or a typed constant. ``make sizing`` writes the sizing of every window in spec/, and ``make check-sizing`` writes them again into build/views and fails when one differs from the committed file. CI runs the latter.
 
 Specification
 ~~~~~~~~~~~~~
@@ -89,13 +89,14 @@ The engine works in this order, and ``bin/eldref size`` prints one line for each
 6. The offset gain is R4/(ZB - ZA), with each branch node's resistance made of R2 in parallel with the PNP's 1/gm, and R3 added on branch B (design review finding R11).
 7. The supply current is estimated as three branch legs at their largest current over the range, plus 3 µA for the opamp and 1.5 µA for the bias leg, cascode bias and start-up, and refused above the budget.
 8. Headroom is checked at the low end of the window, at the worst corner and temperature, as described below, and it sets the mirror legs and the opamp's input pair.
-9. The devices of eldref_bgr and eldref_opamp are written by instance name, with the bias leg scaled from the mirror legs to carry 1 µA.
+9. The devices of the mirror, start-up and capacitor cells and of eldref_opamp are written by instance name, with the bias leg scaled from the mirror legs to carry 1 µA.
 10. The Newton null below corrects R2/R3 on the simulated core and sets the final counts of R2a, R2b and R4.
+11. The supply rejection at 1 kHz is simulated at the window's top supply on the nulled core, with the psrr bench's operating point and analysis, at tt, ss, ff, sf and fs and at both temperature ends and 27 °C. The mirror cascodes keep a W/L of 160 and take the shortest length of 1 µm, 2 µm and 4 µm whose lowest figure reaches 60 dB, and for a longer length the window is sized again from step 8. At 0.5 µm the kit's model gives the R4 leg's cascode MC4, with 1.15 V across it, an impact-ionisation current into VREF that grows by about 10 nA per volt of VDD and held the rejection at ss, -40 °C and 1.95 V to 53.0 dB (design review finding K2). The run at each sizing fails when a point ends outside 0.5 V to 0.7 V of VREF or prints no figure.
 
 Newton null
 ~~~~~~~~~~~
 
-The null works on the whole eldref_bgr schematic of the window. The engine writes the first sizing to build/eldref/null/NAME/, types out the opamp and core schematics from it with the scripts of xschem/ into a folder of its own, and netlists them with xschem. In that netlist it replaces the resistor array by chains of kit strips of exact resistances, whole unit strips with one longer strip at the end, so that every resistor keeps the simulated R(T) of res_high_po that sets the PTAT current.
+The null works on the whole eldref_bgr schematic of the window. The engine writes the first sizing to build/eldref/null/NAME/, types out the schematic of every cell from it with the scripts of xschem/ into a folder of its own, and netlists eldref_bgr with xschem. In that netlist it replaces the resistor array by chains of kit strips of exact resistances, whole unit strips with one longer strip at the end, so that every resistor keeps the simulated R(T) of res_high_po that sets the PTAT current.
 
 Each pass simulates VREF at tt over the specification's temperature range in 5 °C steps, at 1.8 V clamped into the window, each point from a power-up transient. It fits a straight line and takes its slope as the function to null, because the box value is not smooth in R2/R3. The first Newton step takes its derivative from the equations, -R4 (dVF/dT) / ((R2/R3)² R3), and later steps the secant of the last two passes. The loop stops below 1 µV/°C and is an error naming the last slope after 8 passes. R2a and R2b are then rounded down and up, both netlists are simulated, and the count with the smaller box value is kept. R4, which scales VREF alone, takes the count nearest the target VREF from the simulated VREF. ``bin/eldref size`` prints one line for each pass, and the sizing file records the passes, the residual slope, the box value at tt and the VREF error in its null section. ``bin/eldref size -first`` stops before the null.
 
@@ -132,7 +133,7 @@ The thesis's output equation (A Sub 1 V Bandgap Reference Circuit, section 3.4, 
 Headroom
 ~~~~~~~~
 
-The headroom rules read the VSG tables with body effect, so the default window passes with the cascode gate at 0.136 V (design review finding R12).
+The headroom rules read the VSG tables with body effect, so the default window passes with the cascode gate at 0.111 V (design review finding R12).
 
 .. list-table::
    :header-rows: 1
@@ -142,7 +143,7 @@ The headroom rules read the VSG tables with body effect, so the default window p
    * - Mirror gate
      - VDD - VSG of a mirror leg, at least 0.21 V, the opamp's lowest output of 0.16 V plus 50 mV of supply margin. Each leg has at least 1440 µm² of gate, and the longest leg from 10 µm down to 2 µm in 0.5 µm steps that meets the rule is chosen, because at a given area the longer leg has the more output resistance and the better current matching.
    * - Cascode gate
-     - VDD - 0.15 V - VSG of an 80/0.5 cascode with 0.15 V of body bias, at least four thermal voltages, which the NMOS sink of the cascode bias needs to stay saturated.
+     - VDD - 0.15 V - VSG of the cascode, 160/1 unless the rejection of step 11 asks for a longer one, with 0.15 V of body bias, at least four thermal voltages, which the NMOS sink of the cascode bias needs to stay saturated.
    * - Branch node
      - the highest VF below VDD less 0.15 V for each of the mirror and the cascode.
    * - Opamp tail
@@ -192,8 +193,11 @@ The figures below are those of views/eldref_bgr.sizing.yaml and views/eldref_bgr
      - 240/6, gate 0.213 V at sf, -40 °C, 1.4 V
      - 144/10, gate 0.383 V at sf, -40 °C, 1.62 V
    * - cascode gate
-     - 0.136 V
-     - 0.356 V
+     - 0.111 V
+     - 0.331 V
+   * - lowest supply rejection at the top supply, cascode
+     - 64.2 dB at sf, -40 °C, 1.95 V, 160/1
+     - 63.3 dB at ss, -40 °C, 1.95 V, 160/1
    * - input pair, opamp tail
      - 128/2.8, 0.138 V at fs, 125 °C
      - the same
@@ -227,7 +231,7 @@ The file starts with a line that names its generator and its specification. The 
    * - mirror, headroom
      - leg and cascode sizes, and each headroom figure with its corner
    * - stacks, devices, opamp
-     - the length of each always-on stack, and W and L of every device of eldref_bgr and eldref_opamp by instance name
+     - the length of each always-on stack, and W and L of every device by instance name, those of eldref_opamp in opamp and those of the other cells in devices
 
 Core reference
 --------------
@@ -262,12 +266,60 @@ Cc of 2.9 pF from MG to VDD sets the dominant pole and holds the mirror gates on
      - input
      - 1.8 V logic referred to VSS, high powers the block down and pulls VREF to VSS
 
+The schematic follows the cells of the layout, so that every drawn cell has a schematic of its own to match. eldref_bgr holds only the seven instances below, and each cell is typed out from the window's sizing by its script in xschem/ beside a committed symbol. The sizes of the mirror, start-up and capacitor cells come from the sizing's devices section and those of the opamp from its opamp section.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Instance
+     - Ports
+     - Contents
+     - Script
+   * - eldref_mirror
+     - XMIR
+     - VDD VSS MG CG NB VA VB VREF
+     - the legs MA, MB, M4 and ML, their cascodes MCA, MCB, MC4 and MCL, and the cascode bias MPCG, MNCG and MNB
+     - mirror.tcl
+   * - eldref_opamp
+     - XOP
+     - VDD VSS INP INN OUT NB KICK
+     - the folded cascode and MKO
+     - opamp.tcl
+   * - eldref_pnp_array
+     - XPNP
+     - E1 E8 EREF VSS
+     - Q1, the eight Q8 units, QREF and the dummies
+     - pnp_array.tcl
+   * - eldref_res_array
+     - XRES
+     - VA VB E8 VREF VSS
+     - R2a, R2b, R3 and R4 with their dummies
+     - res_array.tcl
+   * - eldref_cap_cc
+     - XCC
+     - MG VDD
+     - CC, top plate on MG
+     - caps.tcl
+   * - eldref_cap_co
+     - XCO
+     - VREF VSS
+     - CO, top plate on VREF
+     - caps.tcl
+   * - eldref_startup
+     - XSU
+     - VDD VSS PD VA EREF MG CG NB VREF KICK
+     - the comparator, the always-on stacks, the kick devices MKM and MKC, MSPD and the power-down switches
+     - startup.tcl
+
+Each port sits on the top net of its own name, except that the opamp's INP, INN and OUT sit on VB, VA and MG and the PNP array's E1 on VA. The nets between cells, MG, CG, NB, VA, VB, E8, EREF and KICK, are therefore nets of eldref_bgr. The mirror drains DA, DB, D4 and DL lie inside XMIR, and the start-up's nets S, S1, KX, CS, TB, PDB and those of the stacks inside XSU. The instances keep the order that their devices had in the former flat eldref_bgr, the mirror first and the power-down switches ahead of the start-up inside eldref_startup, because ngspice draws each device's mismatch in netlist order and the seeds of the mismatch rows then keep their samples. ``signoff run`` on the schematic printed every figure of every spec row unchanged by the split into cells. The PNP and resistor arrays are laid out, and the other cells are listed in signoff/pending until they are.
+
 Start-up
 ~~~~~~~~
 
 The start-up compares VA with the emitter voltage EREF of the rim unit QREF of the PNP array. QREF is biased by an always-on stack MRA of sixteen long PMOS in series, with their gates on PD, which carries 10 nA at 1.4 V and 45 nA at 1.95 V (tt, 27 °C). The comparator is the NMOS pair MS1 (gate VA) and MS2 (gate EREF) on a tail MST, which mirrors the always-on stack MTA of four devices through MTB. The stack MSP of eight devices pulls the sense node S up with a small part of the tail current. While VA lies below EREF, S stays high, and after the inverter MV1P and MV1N and the NOR gate of S1 and PD the signal KICK turns on MKM and MKC, which pull MG and CG towards VSS. KICK also drives MKO inside the opamp, an NMOS from VDD to the mirror node O1, which charges the gates of MNM1 and MNM2 while MKM pulls MG down. The opamp's input KICK exists for that device alone. Once VA rises above EREF, MS1 takes the tail current, S falls to the pair's common source and KICK falls to VSS, so MKM, MKC and MKO are off with their gates at VSS. Long devices of 0.42/2 keep their leakage into MG and CG far below the fold current. A short PD pull-up on MG leaks enough into MG at fs and 125 °C to unbalance the fold and cut the opamp's gain in the loop by tens of decibels, which is why every switch on MG, CG and VREF is long.
 
-Two small devices set the speed of the release of PD. The gates of MNM1 and MNM2 hold about 7 pF to 8 pF, and without MKO they charged from near 0 V on the fold current for about 10 µs after the kick, while the opamp could only raise MG. MSPD, a PMOS from VDD to S with its gate on PDB, holds S at VDD in power-down. KICK therefore rises as PD falls, instead of after S has recovered on the pull-up's nanoamps, and the inverter MV1P and MV1N never sees a floating input, which drew up to 0.37 µA in power-down at fs, 27 °C and 1.95 V. Before both devices the release of PD at ss, 125 °C and 1.4 V settled at 47.4 µs, and with them the slowest state of any corner settles at 35.5 µs. tests/kick.test requires MKM, MKC and MKO to carry below 1 nA once the core runs at ff and fs, 125 °C and 1.95 V and at tt, 27 °C and 1.8 V, where the largest is 15 pA (MKM at ff).
+Two small devices set the speed of the release of PD. The gates of MNM1 and MNM2 hold about 7 pF to 8 pF, and without MKO they charged from near 0 V on the fold current for about 10 µs after the kick, while the opamp could only raise MG. MSPD, a PMOS from VDD to S with its gate on PDB, holds S at VDD in power-down. KICK therefore rises as PD falls, instead of after S has recovered on the pull-up's nanoamps, and the inverter MV1P and MV1N never sees a floating input, which drew up to 0.37 µA in power-down at fs, 27 °C and 1.95 V. Before both devices the release of PD at ss, 125 °C and 1.4 V settled at 47.4 µs, and with them the slowest state of any corner settles at 35.6 µs (after the cascodes of 1 µm, 35.5 µs before). tests/kick.test requires MKM, MKC and MKO to carry below 1 nA once the core runs at ff and fs, 125 °C and 1.95 V and at tt, 27 °C and 1.8 V, where the largest is 15 pA (MKM at ff).
 
 The QREF stack follows VDD, so the release margin between the running VA and EREF is smallest at -40 °C and 1.95 V. With six devices in the stack it fell to 39.6 mV at ff_rhigh there, below the 50 mV of finding P7, and sixteen devices carry about 2.7 times less current, which lowers EREF by Vt ln 2.7, about 20 mV at -40 °C. The tail stack MTA has devices of 0.42/5 and the pull-up MSP keeps 0.42/20, so the tail carries eight times the pull-up current, 0.54 µA against 67 nA at tt, 27 °C and 1.8 V. That ratio speeds the comparator's release, and with both changes the slowest start-up fell from 49.8 µs to 47.4 µs. Raising the pull-up by the same factor let S rise to 0.43 V at 110 °C and 0.71 V at 125 °C in a temperature sweep at tt, where VA is lowest and the tail device runs out of room, and VREF came out at 0.79 V at 125 °C, so the pull-up stays weak.
 
@@ -293,11 +345,11 @@ The sizes below are those of views/eldref_bgr.sizing.yaml. The engine sets the m
      - 3.4 µA
      - mirror gate headroom, at least 1440 µm² each
    * - MCA, MCB, MC4
-     - 80/0.5
+     - 160/1
      - 3.4 µA
-     - cascode gate headroom
+     - supply rejection at the top supply, then cascode gate headroom
    * - ML, MCL
-     - 71/6, 24/0.5
+     - 71/6, 47.5/1
      - 1 µA
      - the bias leg's share of the branch current
    * - MNB, MNCG, MPCG
@@ -356,19 +408,19 @@ The figures below come from ``signoff run signoff/eldref_bgr.toml`` on the commi
      - Worst at
    * - tc
      - ≤ 60 ppm/°C
-     - 21.6
-     - 24.9
+     - 21.5
+     - 25.3
      - sf_rlow, 1.4 V
    * - line
      - ≤ 3 mV
-     - 0.15
-     - 0.57
-     - ss, -40 °C
+     - 0.22
+     - 0.41
+     - sf_rlow, -40 °C
    * - psrr
      - ≥ 40 dB
-     - 53.0
+     - 54.5
      - 67.2
-     - ss, -40 °C, 1.95 V
+     - sf_rlow, -40 °C, 1.4 V, and 64.1 dB at worst at 1.95 V (ss, -40 °C)
    * - idd
      - ≤ 25 µA
      - 12.7
@@ -377,13 +429,13 @@ The figures below come from ``signoff run signoff/eldref_bgr.toml`` on the commi
    * - startup
      - ≤ 50 µs
      - 15.1
-     - 35.5
+     - 35.6
      - ff_rhigh, 125 °C, 1.95 V, release of PD
    * - startup_mc
      - ≤ 50 µs
      - 18.9
-     - 22.3
-     - tt, 125 °C, 1.4 V, sample 36
+     - 22.1
+     - tt, 125 °C, 1.4 V, sample 5
    * - vref
      - 0.57 V to 0.63 V
      - 0.598
@@ -391,13 +443,13 @@ The figures below come from ``signoff run signoff/eldref_bgr.toml`` on the commi
      - ss, 27 °C, 1.95 V
    * - pd_idd
      - ≤ 1 µA
-     - 3.2e-5
-     - 0.0096
+     - 3.0e-5
+     - 0.011
      - sf, 125 °C, 1.95 V
    * - pd_vref
      - ≤ 10 mV
-     - 2.1e-5
-     - 0.018
+     - 1.7e-5
+     - 0.035
      - ss, 125 °C, 1.95 V
    * - noise (stretch)
      - ≤ 1 µV/√Hz
@@ -405,9 +457,9 @@ The figures below come from ``signoff run signoff/eldref_bgr.toml`` on the commi
      - 1.42
      - sf, 27 °C, 1.4 V, missed
 
-The second window, judged by ``signoff run signoff/eldref_bgr_1v62_1v95.toml`` at its own corners and supplies, gave 21.4 to 24.3 ppm/°C, 0.07 mV to 0.42 mV of line change over 1.62 V to 1.95 V, 52.7 dB to 66.4 dB of PSRR, 13.0 µA to 20.0 µA of supply current, start-up within 34.0 µs and 23.1 µs in the mismatch samples, VREF of 0.598 V to 0.603 V, at most 0.0090 µA and 0.018 mV in power-down and 1.00 µV/√Hz to 1.42 µV/√Hz of noise, all on the schematic.
+The second window, judged by ``signoff run signoff/eldref_bgr_1v62_1v95.toml`` at its own corners and supplies, gave 21.5 to 24.6 ppm/°C, 0.15 mV to 0.24 mV of line change over 1.62 V to 1.95 V, 61.3 dB to 66.0 dB of PSRR, 13.0 µA to 20.0 µA of supply current, start-up within 33.8 µs and 22.8 µs in the mismatch samples, VREF of 0.598 V to 0.603 V, at most 0.011 µA and 0.035 mV in power-down and 1.00 µV/√Hz to 1.42 µV/√Hz of noise, all on the schematic.
 
-The mismatch row is judged by signoff as the sigma of VREF over 40 fixed seeds of the kit's mismatch models at tt, each from the dc bench after a supply ramp. Its limit of 8.33 mV of sigma is the specification's 25 mV of three sigma. ``signoff run`` gave sigma = 4.50 mV, with VREF from 0.5941 V to 0.6132 V, and the second window's schematic gave 4.20 mV. Each device of the netlist draws its own mismatch from the seed, so a device added anywhere changes every sample. Before MSPD and MKO were added, the same seeds gave 4.82 mV and 4.50 mV.
+The mismatch row is judged by signoff as the sigma of VREF over 40 fixed seeds of the kit's mismatch models at tt, each from the dc bench after a supply ramp. Its limit of 8.33 mV of sigma is the specification's 25 mV of three sigma. ``signoff run`` gave sigma = 4.51 mV, with VREF from 0.5941 V to 0.6132 V, and the second window's schematic gave 4.20 mV. Each device of the netlist draws its own mismatch from the seed, so a device added anywhere changes every sample. Before MSPD and MKO were added, the same seeds gave 4.82 mV and 4.50 mV.
 
 Mismatch budget
 ~~~~~~~~~~~~~~~
@@ -449,7 +501,7 @@ The budget's three sigma of 13.51 mV is 0.93 times the 14.47 mV of the 40-sample
 Loop
 ~~~~
 
-The loop bench, benches/loop.tcl, is a command bench of signoff. It opens the loop at the gates on MG, where the opened loop has no pole in the right half plane. Every transistor gate on MG moves to a load node of its own, the mirror gates of MA, MB, M4 and ML as well as the opamp's own fold sources MF1 and MF2 and its cascode-bias source MPNC. The drains on MG stay on the source side, that is the opamp's cascoded output MFC2 and MNC2, the start-up pull-down MKM, the power-down switch MPDM and Cc. The bench finds the gates by reading the netlist it is given, in eldref_bgr and in every subcircuit below it, so the same bench runs on a flat extracted netlist. The gates on VB, the opamp's INP, move the same way behind a source that sets an offset for the opamp's gain.
+The loop bench, benches/loop.tcl, is a command bench of signoff. It opens the loop at the gates on MG, where the opened loop has no pole in the right half plane. Every transistor gate on MG moves to a load node of its own, the mirror gates of MA, MB, M4 and ML inside XMIR as well as the opamp's own fold sources MF1 and MF2 and its cascode-bias source MPNC. The drains on MG stay on the source side, that is the opamp's cascoded output MFC2 and MNC2, the start-up pull-down MKM, the power-down switch MPDM and Cc. The bench finds the gates by reading the netlist it is given, in eldref_bgr and in every subcircuit below it, so the same bench runs on a flat extracted netlist. The gates on VB, the opamp's INP, move the same way behind a source that sets an offset for the opamp's gain.
 
 The bench compares the moved gate width of each transistor model and length with that of the schematic netlist named by its option -schematic, and fails on any difference. Width rather than a count of devices is compared, because the layout splits a device into fingers. In the schematic eight gates move, seven on MG and one on VB.
 
@@ -646,6 +698,8 @@ Start-up benches
 
 The start-up bench, benches/startup.tcl, is a command bench of signoff. For each corner and point it writes one deck that runs one 200 µs transient for each initial state of the list below, each with the supply ramped from 0 V in 10 µs. A state holds its nodes of eldref_bgr through a conductance of 10 mS from the start of the ramp to its end, so the block meets the full supply in that state, and a held level of VDD follows the ramp. The bench reads each state's VREF with the settling measurement of tcl/eldref/settle.tcl and prints settle_us and vref_peak_v for every state, and release_margin_mv, the running VA minus EREF at the end of the ramp state.
 
+The bench finds each held net by reading the netlist that it is given. A net of eldref_bgr itself is held there, and any other net in the first level of cells below that holds it, so the schematic's S, S1, CS and TB are held inside XSU. A flat netlist whose nets are labelled at the top of eldref_bgr, as the layout's labels are to give them, is held at the top. A net that the netlist lacks, or holds in two cells of one level, fails the bench before it simulates. tests/startup.test runs the internal_vdd state at tt, 27 °C and 1.8 V on the schematic and on a flat copy of it, which settle within 0.05 µs of each other, and fails stand-ins without S or MG.
+
 .. list-table::
    :header-rows: 1
 
@@ -674,7 +728,7 @@ settle_us counts from the start of the ramp to the last entry of VREF into the b
 
 tests/settle.test drives the measurement with PWL decks through ngspice. Waveforms that enter the band at 49.9 µs and 50.1 µs give 49.9 µs and 50.1 µs, one that settles at 0.075 V gives 1000 µs, and one that leaves the band and enters again counts from the last entry. A missing vector, a garbled number, a missing file and a window edge that is not a number are refused. On the ramp state of the core at tt, 27 °C and 1.8 V the measurement gives 28.092 µs against 28.093 µs from ngspice's own meas on the same transient.
 
-One ramp transient of the schematic core takes about 1.8 s in ngspice, and one deck of all nine states about 12 s. The figures below come from ``signoff run`` of both windows, every state at every corner and point of the row. The third column comes from ``signoff sim`` of the startup bench on a window of 1.345 V to 1.95 V, the lowest low end that the engine accepts, sized and built from a copy of spec/eldref_bgr.yaml by the steps of the README. At 1.34 V the engine refuses the window, because the cascode gate at sf and -40 °C sits 4 mV short of what its bias sink needs.
+One ramp transient of the schematic core takes about 1.8 s in ngspice, and one deck of all nine states about 12 s. The figures below come from ``signoff run`` of both windows, every state at every corner and point of the row. The third column comes from ``signoff sim`` of the startup bench on a window of 1.37 V to 1.95 V, the lowest low end that the engine accepts, sized and built from a copy of spec/eldref_bgr.yaml by the steps of the README. At 1.365 V the engine refuses the window, because the cascode gate of 160/1 at sf and -40 °C sits short of what its bias sink needs.
 
 .. list-table::
    :header-rows: 1
@@ -682,45 +736,45 @@ One ramp transient of the schematic core takes about 1.8 s in ngspice, and one d
    * - State
      - Slowest settle_us, default window
      - Slowest settle_us, 1.62 V to 1.95 V
-     - Slowest settle_us, 1.345 V to 1.95 V
+     - Slowest settle_us, 1.37 V to 1.95 V
    * - ramp
-     - 24.3 (ss, 125 °C, 1.4 V)
+     - 24.4 (ss, 125 °C, 1.95 V)
      - 24.7 (ss, 125 °C, 1.62 V)
-     - 23.6 (ss, 125 °C, 1.345 V)
+     - 26.0 (ff_rhigh, 125 °C, 1.37 V)
    * - internal_vdd
-     - 26.6 (ff_rhigh, 125 °C, 1.95 V)
-     - 26.0 (ff_rhigh, 125 °C, 1.95 V)
+     - 26.7 (ff_rhigh, 125 °C, 1.95 V)
      - 25.8 (ff_rhigh, 125 °C, 1.95 V)
+     - 26.8 (ff_rhigh, 125 °C, 1.95 V)
    * - output_high
      - 26.3 (ff_rhigh, 125 °C, 1.95 V)
      - 24.6 (ss, 125 °C, 1.62 V)
-     - 25.3 (ff_rhigh, 125 °C, 1.95 V)
+     - 26.5 (ff_rhigh, 125 °C, 1.95 V)
    * - output_low
-     - 32.6 (ff_rhigh, 125 °C, 1.4 V)
-     - 32.8 (ss, 125 °C, 1.62 V)
-     - 27.4 (ss, 125 °C, 1.345 V)
+     - 28.4 (ss, 125 °C, 1.4 V)
+     - 28.1 (ff_rhigh, 125 °C, 1.95 V)
+     - 28.4 (ss, 125 °C, 1.37 V)
    * - zero_current
      - 26.3 (ff_rhigh, 125 °C, 1.95 V)
-     - 24.7 (ss, 125 °C, 1.62 V)
-     - 25.3 (ff_rhigh, 125 °C, 1.95 V)
+     - 24.4 (ss, 125 °C, 1.62 V)
+     - 26.5 (ff_rhigh, 125 °C, 1.95 V)
    * - false_low
-     - 25.9 (ff_rhigh, 125 °C, 1.95 V)
-     - 24.9 (ss, 125 °C, 1.62 V)
-     - 25.2 (ff_rhigh, 125 °C, 1.95 V)
+     - 25.8 (ff_rhigh, 125 °C, 1.95 V)
+     - 24.7 (ss, 125 °C, 1.62 V)
+     - 26.3 (ff_rhigh, 125 °C, 1.37 V)
    * - false_mid
      - 26.0 (ff_rhigh, 125 °C, 1.95 V)
      - 24.8 (ss, 125 °C, 1.62 V)
-     - 24.8 (ff_rhigh, 125 °C, 1.95 V)
+     - 26.4 (ff_rhigh, 125 °C, 1.95 V)
    * - high
-     - 24.5 (ff_rhigh, 125 °C, 1.95 V)
-     - 24.8 (ss, 125 °C, 1.62 V)
-     - 23.7 (ss, 125 °C, 1.345 V)
+     - 24.6 (ff_rhigh, 125 °C, 1.95 V)
+     - 24.6 (ss, 125 °C, 1.62 V)
+     - 25.7 (ff_rhigh, 125 °C, 1.37 V)
    * - pd_release
-     - 35.5 (ff_rhigh, 125 °C, 1.95 V)
-     - 34.0 (ss, 125 °C, 1.62 V)
-     - 34.5 (ff_rhigh, 125 °C, 1.95 V)
+     - 35.6 (ff_rhigh, 125 °C, 1.95 V)
+     - 33.8 (ss, 125 °C, 1.62 V)
+     - 36.2 (ff_rhigh, 125 °C, 1.95 V)
 
-Every state ends between 0.57 V and 0.63 V at every corner of all three windows, so the start-up leaves the zero-current state, both false operating points and the high state without a release on the high side. The PD release is the slowest state, because it starts 10 µs after the ramp, and leaves at least 14.5 µs to the row of 50 µs in every window. VREF overshoots while the start-up acts, at each corner and point to between 1.40 V and 1.98 V at its highest, about the supply, and vref_peak_v is resolved only to the bench's time step of 0.1 µs, so the datasheet should quote the largest value with that margin. The release margin is 59.8 mV at worst, at ff_rhigh, -40 °C and 1.95 V, and 187.5 mV at best. In the 40 mismatch samples at tt and 1.4 V, startup_mc gives 18.9 µs to 22.3 µs, with every sample ending inside 0.55 V to 0.65 V and a release margin of 97.8 mV to 177.0 mV. The second window's samples give 17.7 µs to 23.1 µs, and those of the window of 1.345 V to 1.95 V 19.3 µs to 21.6 µs.
+Every state ends between 0.57 V and 0.63 V at every corner of all three windows, so the start-up leaves the zero-current state, both false operating points and the high state without a release on the high side. The PD release is the slowest state, because it starts 10 µs after the ramp, and leaves at least 13.8 µs to the row of 50 µs in every window. VREF overshoots while the start-up acts, at each corner and point to between 1.40 V and 1.99 V at its highest, about the supply, and vref_peak_v is resolved only to the bench's time step of 0.1 µs, so the datasheet should quote the largest value with that margin. The release margin is 59.8 mV at worst, at ff_rhigh, -40 °C and 1.95 V, and 187.5 mV at best. In the 40 mismatch samples at tt and 1.4 V, startup_mc gives 18.9 µs to 22.1 µs, with every sample ending inside 0.55 V to 0.65 V and a release margin of 97.8 mV to 177.0 mV. The second window's samples give 17.7 µs to 22.8 µs, and those of the window of 1.37 V to 1.95 V 18.9 µs to 24.8 µs.
 
 A study outside the rows repeats the start-up bench with a voltage source in series with the opamp's INN input at -40 °C and 1.4 V. In ``make studies``, studies/offset_startup.tcl runs every initial state at tt, ss, ff, sf and fs with 0 mV, +3 mV and -3 mV. Every state ends with VREF between 0.5806 V and 0.6176 V, the slowest after 31.5 µs (ss, -3 mV, opamp output held low). The offset moves VREF by +17.51 mV and -17.69 mV at every process, in line with the offset gain of 5.86, and moves the release margin of the ramp by less than 2 mV, leaving at least 93.1 mV (design review finding R6). The kit's library sections carry nominal passives, so the study does not cover the corners with low or high resistors, and it runs at 1.4 V only.
 
@@ -801,7 +855,7 @@ A pseudo-transient that fails or ends too early leaves its operating point witho
    * - VDD 0.9 mV low
      - every bench prints its figure
    * - the core at tt, 27 °C and 1.8 V with the pseudo-transient's ramp cut to 5 µs and its end to 6 µs
-     - every bench withholds its figure, with VREF near 0.99 V in the start-up's overshoot, where psrr would have read 73.0 dB and supply 15.98 µA
+     - every bench withholds its figure, with VREF near 0.99 V in the start-up's overshoot, where psrr would have read 72.7 dB and supply 15.88 µA
 
 The same stand-in gives the hand values of each figure, 1.667 ppm/°C for 165 µV over 165 °C at 0.6 V, 0.55 mV for 1 mV/V over 0.55 V, 60.0 dB for 1 mV/V, 10 µA for 1.8 V over 180 kΩ, and 4.07 nV/√Hz for 1 kΩ at 27 °C. In ``make studies``, studies/temp_steps.tcl runs the temp bench at 5, 2.5 and 1 °C steps and fails when the three figures differ by more than 0.2 ppm/°C. They agreed to the fourth decimal, 21.8882 ppm/°C at tt and 1.8 V and 24.9434 ppm/°C at sf_rlow and 1.4 V (design review finding K1).
 
@@ -881,7 +935,7 @@ eldref_res_array holds R2a, R2b, R3 and R4 as series chains of one unit strip of
 
 The strips form a mirror-symmetric sequence. Each half is built by taking, at every step, the resistor that lags its share the most. Every resistor of odd count leaves one unit for a block at the centre of the sequence: the last of them in the order R2a, R2b, R3, R4 takes the centre strip, and the others pair off in that order on mirrored strips beside it, R2a against R2b first, so that each pair keeps its common centroid. A pair that would stand one and a half pitches out, the second pair when all four counts are odd, takes three strips each instead (pattern 4 3 3 a b 4 4 3), which leaves each centroid half a pitch off the centre. With the counts of the default sizing R4 alone is odd. The sequence is folded into three rows of 69 units each in serpentine order, so that positions i and N - 1 - i face each other through the centre, and each resistor's centroid falls on the centre of the array, or beside it when more than one count is odd. Each row ends in one shorted dummy strip at each end, tied to VSS.
 
-layout/res_array.tcl prints each resistor's centroid, its offset from the centre of the strip field and its bound, the strip pitch over its count, and stops without writing the layout when an offset exceeds its bound. For R2a = R2b = 79, R3 = 8 and R4 = 39 the R2a and R2b units beside the R4 centre strip put their centroids 0.0148 µm either side of the centre, right on their bound of 1.17 µm / 79. With all four counts odd, 79, 79, 9 and 39, the offsets are half their bounds. A count of one cannot spread, so such a unit in the second pair stands past its bound and the generator refuses the counts. ELDREF_SIZING names another sizing file and ELDREF_BUILD another folder for mag/ and gds/, which tests/res_array.test uses to run the generator on its own counts.
+layout/res_array.tcl prints each resistor's centroid, its offset from the centre of the strip field and its bound, and stops without writing the layout when an offset exceeds its bound. The bound and the centre are those of the centroid rule in section Layout check. For R2a = R2b = 79, R3 = 8 and R4 = 39 the R2a and R2b units beside the R4 centre strip put their centroids 0.0148 µm either side of the centre, right on their bound of 1.17 µm / 79. With all four counts odd, 79, 79, 9 and 39, the offsets are half their bounds. A count of one cannot spread, so such a unit in the second pair stands past its bound and the generator refuses the counts. ELDREF_SIZING names another sizing file and ELDREF_BUILD another folder for mag/ and gds/, which tests/res_array.test uses to run the generator on its own counts.
 
 Strips stand at a pitch of 1.17 µm, the strip width plus the poly resistor spacing of 0.48 µm. Above and below each row every resistor has its own metal2 track, with vias straight onto the strip contacts. Metal3 columns at the sides turn the chains from row to row and carry the ports. A p-tap ring with local interconnect and metal1 around the array ties the substrate and the dummies to VSS. The cell measures 93.24 µm × 42.43 µm, and with the default sizing each resistor's centroid lies at (0.000, 0.000) µm from the centre, as layout/res_array.tcl prints them during ``make``.
 
@@ -907,6 +961,49 @@ Strips stand at a pitch of 1.17 µm, the strip width plus the poly resistor spac
      - metal1, ring
      - bottoms of R2a, R2b and R4, strip bodies and dummies
 
+Mirror bank and capacitors
+--------------------------
+
+layout/mirror.tcl draws eldref_mirror from the sizing's devices section. MA, MB and M4 are split into equal fingers of at most 24 µm, 16 fingers of 15/6 each in the default window and 8 of 18/10 in the second, and interdigitated in two rows. Row 1 runs MA MA MB MB M4 M4 M4 M4 MB MB MA MA, twice in the default window, and row 2 the same with MA and M4 swapped, with one dummy finger at each row end, so that every leg has its centroid on the centre of the bank. The cascodes MCA, MCB and MC4 stand above in the same order, and ML with MCL and MPCG beside the legs. An n-well with an n-tap ring to VDD holds the PMOS, with n-tap bands between the rows, because the kit's latch-up rule LU.3 asks for an n-tap within 15 µm of every p diffusion, which is also why the fingers stop at 24 µm. MNB and MNCG sit in a p-tap ring to VSS below the well. The three legs share one MG gate strap in each row, and the DA, DB and D4 drain tracks span the same length in every row. The cell uses li, metal1 and metal2 only, so metal3 and above stay free for the capacitors. The generator prints the position of every finger and each leg's centroid, and refuses to write a layout whose leg centroid lies off the bank centre.
+
+layout/caps.tcl draws CC and CO as the cells eldref_cap_cc and eldref_cap_co, each one cap_mim_m3_1 of the sizing's plate, with both ports on metal4. The kit's MIM generator limits a plate to 30 µm on a side, and caps.tcl raises that limit to the plate size so that each capacitor stays the single device of its schematic. The kit's full DRC deck and LVS pass on these plates of 38 µm and 49 µm, but the model has not been checked against a split plate of the same area.
+
+The floorplan below is what ``make`` printed for both windows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Default window (µm)
+     - 1.62 V to 1.95 V (µm)
+     - Arrangement
+     - Ports
+   * - eldref_pnp_array
+     - 34.86 × 34.86
+     - 34.86 × 34.86
+     - 5 × 5 units at 6.44 µm, Q1 in the middle, guard ring
+     - E1, E8, EREF, VSS
+   * - eldref_res_array
+     - 93.24 × 42.43
+     - 93.24 × 42.43
+     - 3 rows of 69 strips at 1.17 µm pitch, 6 end dummies
+     - VA, VB, E8, VREF, VSS
+   * - eldref_mirror
+     - 206.41 × 81.30
+     - 184.64 × 87.30
+     - two interdigitated mirror rows, cascode row, ML, MCL and MPCG beside, NMOS ring below
+     - VDD, VSS, MG, CG, NB, VA, VB, VREF
+   * - eldref_cap_cc
+     - 39.86 × 38.40
+     - 39.86 × 38.40
+     - one 38 × 38 µm MIM plate
+     - MG, VDD
+   * - eldref_cap_co
+     - 50.86 × 49.40
+     - 50.86 × 49.40
+     - one 49 × 49 µm MIM plate
+     - VREF, VSS
+
 Schematics
 ----------
 
@@ -915,14 +1012,47 @@ The xschem schematics of both arrays, the opamp and the core are typed out from 
 Layout check
 ------------
 
-``make check-layout`` runs checks/guard_ring.tcl in Magic on build/eldref_bgr/mag/eldref_pnp_array.mag. The check finds the units by their instance names and fails in any of these cases.
+``make check-layout`` runs two checks in Magic on the default window's layouts in build/eldref_bgr/mag and fails when either fails. Each check reads the layout that Magic wrote, takes the expected counts and sizes from views/eldref_bgr.sizing.yaml and prints one verdict line. ELDREF_LAYOUT and ELDREF_SIZING name another layout and sizing file, with which the tests check the second window and mutated copies.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Check
+     - Layout
+     - Verdict
+   * - checks/guard_ring.tcl
+     - eldref_pnp_array.mag
+     - ``PASS guard_ring`` or ``FAIL guard_ring``
+   * - checks/resistor_array.tcl
+     - eldref_res_array.mag
+     - ``PASS resistor_array`` or ``FAIL resistor_array``
+
+A missing, garbled or truncated layout, a missing sizing file or sizing key and any error inside a check are failures too.
+
+Guard ring and PNP centroids
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The check finds the units by their instance names and fails in any of these cases.
 
 - The cell holds another number of units than the sizing file asks for.
 - The centroid of the Q8 units lies more than one grid step (0.005 µm) from Q1 in x or in y.
 - The top cell has no p-tap of its own, which is reported as a missing guard ring.
 - Some unit can be reached from outside without crossing the top cell's own p-tap, which is reported as an open guard ring.
 
-The kit cells' own collector rings are never counted, because the check reads only the top cell's own paint. A missing, garbled or truncated layout, a missing sizing file and any error inside the check are failures too. The resistor centroids and end dummies are not checked yet.
+The kit cells' own collector rings are never counted, because the check reads only the top cell's own paint.
+
+Resistor centroids and end dummies
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The check finds the strips by their instance names, r2a_N, r2b_N, r3_N and r4_N for the four resistors and dummy_N for the end dummies. A new row starts wherever the strip centres, taken from the bottom up, step up by more than half a strip's height, and rows are numbered from the bottom. The check fails in any of these cases.
+
+- The cell holds an instance of another name, another number of strips of a resistor than the sizing's counts, or another number of rows than resistor.rows.
+- A strip cell is not as wide as resistor.width_um, which also catches a strip cell that Magic could not find beside the layout.
+- A row does not end in counts.dummies_per_row / 2 dummies at each end, or a dummy stands inside a row.
+- An end dummy does not stand exactly one strip pitch across from its inner neighbour at the same height.
+- The centroid of R2a, R2b, R3 or R4 lies further from the centre of the strip field than the strip pitch divided by the resistor's count of strips.
+
+The centre of the strip field is the middle of the box around all strip centres, end dummies included. The strip pitch is resistor.width_um plus the poly resistor spacing, as section Resistor array gives it. The centroid bound is a distance in the plane, so it holds in x and y alike. It equals the shift of a resistor's centroid when one of its strips moves by one pitch, so two neighbouring strips may swap places, while a strip moved one grid step further fails. The generator's arrays of odd counts stay within it, with R2a and R2b right on it for 79, 79, 8 and 39. The check names every resistor past its bound.
 
 Rules for parts not built yet
 -----------------------------

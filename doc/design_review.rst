@@ -264,7 +264,7 @@ Issue numbers in the last column name the issue of the tracker that will add the
      - Release of PD at ss, 125 °C and 1.4 V settles at 47.4 µs on the schematic against 50 µs.
      - serious once the layout exists
      - A faster start-up with at least 10 µs to spare in every window, the bench unchanged.
-     - MKO kicks the opamp's mirror node with MG, and MSPD holds the comparator's sense node at VDD in power-down. Row startup of ``signoff run`` gives 35.5 µs at worst in the default window and 34.0 µs in the second, and the startup bench gives 34.5 µs on a window of 1.345 V to 1.95 V, the lowest that the engine accepts. tests/kick.test holds the kick devices below 1 nA once the core runs. The extracted figure comes with the layout of eldref_bgr.
+     - MKO kicks the opamp's mirror node with MG, and MSPD holds the comparator's sense node at VDD in power-down. Row startup of ``signoff run`` gives 35.6 µs at worst in the default window and 33.8 µs in the second, and the startup bench gives 36.2 µs on a window of 1.37 V to 1.95 V, the lowest that the engine accepts with the cascodes of 1 µm. tests/kick.test holds the kick devices below 1 nA once the core runs. The extracted figure comes with the layout of eldref_bgr.
    * - M5
      - CI took 2827 s on 2 cores before any extracted bench.
      - serious for the whole layout
@@ -279,12 +279,12 @@ Issue numbers in the last column name the issue of the tracker that will add the
      - The temp sweep at 1 °C steps left a point with VDD at 0 V and printed 6062 ppm/°C, and a cut-short pseudo-transient let psrr and supply print passing figures at VREF of 0.329 V.
      - serious
      - Every bench that takes an operating point checks VDD within 1 mV of its set value and VREF between 0.5 V and 0.7 V, at every point of a sweep, before it prints a figure.
-     - Tests bench-2.1.1 to bench-4.7 run the temp, line, psrr, supply and noise benches on a stand-in core with VREF 0.1 mV either side of each bound, a sweep end 10 µV outside in both orders, VDD at 0 V at the first, a middle and the last point of a sweep, and VDD 1.1 mV and 0.9 mV low, and tests bench-6.1 to bench-6.5 cut the pseudo-transient of each bench to a ramp of 5 µs and an end at 6 µs on the core, where VREF sits near 0.99 V in the start-up's overshoot and psrr would read 73.0 dB. Each bench withholds its figure in every failing case, and signoff then fails the row for want of it. The 1 °C failure did not recur on the committed sizing, where ``make studies`` (studies/temp_steps.tcl) gives the same tc at 5, 2.5 and 1 °C steps, 21.8882 ppm/°C at tt and 1.8 V and 24.9434 ppm/°C at sf_rlow and 1.4 V.
+     - Tests bench-2.1.1 to bench-4.7 run the temp, line, psrr, supply and noise benches on a stand-in core with VREF 0.1 mV either side of each bound, a sweep end 10 µV outside in both orders, VDD at 0 V at the first, a middle and the last point of a sweep, and VDD 1.1 mV and 0.9 mV low, and tests bench-6.1 to bench-6.5 cut the pseudo-transient of each bench to a ramp of 5 µs and an end at 6 µs on the core, where VREF sits near 0.99 V in the start-up's overshoot and psrr would read 72.7 dB. Each bench withholds its figure in every failing case, and signoff then fails the row for want of it. The 1 °C failure did not recur on the committed sizing, where ``make studies`` (studies/temp_steps.tcl) gives the same tc at 5, 2.5 and 1 °C steps, 21.8882 ppm/°C at tt and 1.8 V and 24.9434 ppm/°C at sf_rlow and 1.4 V.
    * - K2
      - The R4 leg's cascode of 0.5 µm gives the worst PSRR, 53.0 dB at ss, -40 °C and 1.95 V, through impact ionisation into VREF.
      - minor, serious against the goal of 60 dB
      - Mirror cascodes of 1 µm with their W/L kept.
-     - Issue 15.
+     - The engine simulates the supply rejection at the window's top supply and keeps the shortest cascode of 1 µm, 2 µm and 4 µm at a W/L of 160 that reaches 60 dB, which is 160/1 in both windows. Tests rejection-1.1 to 2.3 cover the choice and its refusal, and rejection-3.1 compares the sizing's figure with the psrr bench. ``signoff run`` gives at least 64.1 dB at 1.95 V in the default window and 63.1 dB in the second, against 53.0 dB and 52.7 dB with the cascodes of 0.5 µm, and the worst line change falls from 0.57 mV to 0.41 mV and from 0.42 mV to 0.24 mV.
    * - K3
      - Mismatch tilts the slope of VREF, so the untrimmed box value of a sample can lie far above the corner figures.
      - minor for the rows
@@ -314,4 +314,4 @@ Issue numbers in the last column name the issue of the tracker that will add the
      - Capacitor cells drawn in the layout have no schematic cell to match in LVS.
      - minor
      - Each capacitor is an xschem subcircuit with its own ports.
-     - Issue 15.
+     - eldref_cap_cc and eldref_cap_co are schematic cells typed out by xschem/caps.tcl and drawn by layout/caps.tcl, and ``signoff run`` of both windows passes DRC, LVS and extraction on them.

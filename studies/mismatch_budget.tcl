@@ -358,8 +358,8 @@ foreach {tag kind a b} $device_sizes {
 # operating point
 
 set mos_paths {
-    ma xdut.xma pfet mb xdut.xmb pfet m4 xdut.xm4 pfet
-    mca xdut.xmca pfet mcb xdut.xmcb pfet mc4 xdut.xmc4 pfet
+    ma xdut.xmir.xma pfet mb xdut.xmir.xmb pfet m4 xdut.xmir.xm4 pfet
+    mca xdut.xmir.xmca pfet mcb xdut.xmir.xmcb pfet mc4 xdut.xmir.xmc4 pfet
     min1 xdut.xop.xmin1 nfet min2 xdut.xop.xmin2 nfet
     mf1 xdut.xop.xmf1 pfet mf2 xdut.xop.xmf2 pfet
     mnm1 xdut.xop.xmnm1 nfet mnm2 xdut.xop.xmnm2 nfet
@@ -473,7 +473,7 @@ set groups {
     pair {eldref_opamp {xmin1 xmin2}}
     fold {eldref_opamp {xmf1 xmf2}}
     nmos_mirror {eldref_opamp {xmnm1 xmnm2}}
-    mirror {eldref_bgr {xma xmb xm4}}
+    mirror {eldref_mirror {xma xmb xm4}}
     resistors {eldref_res_array *}
 }
 set titles {

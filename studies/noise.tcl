@@ -26,14 +26,16 @@ set groups {
     "fold cascodes" xop {MFC1 MFC2}
     "NMOS mirror" xop {MNM1 MNM2 MNC1 MNC2}
     "opamp tail and cascode biases" xop {MT MPPC MNPC MPNC MNNC}
-    "core mirror legs" {} {MA MB M4 MCA MCB MC4}
-    "bias leg" {} {ML MCL MNB MNCG MPCG}
+    "core mirror legs" xmir {MA MB M4 MCA MCB MC4}
+    "bias leg" xmir {ML MCL MNB MNCG MPCG}
     "PNPs" xpnp *
     "resistors" xres *
-    "start-up" {} {MRA* MTA* MTB MST MS1 MS2 MSP* MV1P MV1N MN1P MN2P MN1N MN2N MKM MKC}
+    "start-up" xsu {MRA* MTA* MTB MST MS1 MS2 MSP* MV1P MV1N MN1P MN2P MN1N MN2N MKM MKC}
     "opamp start-up" xop {MKO}
-    "power-down" {} {MPDI MNDI MPDM MPDC MNDN MNDV}
+    "power-down" xsu {MPDI MNDI MPDM MPDC MNDN MNDV}
 }
+
+set scopes [lsort -unique [lmap {name inside patterns} $groups {set inside}]]
 
 # instance names as the netlist spells them
 set channel [open $netlist r]
@@ -113,7 +115,7 @@ foreach {sum kind value} $sources {
         error "cannot name the device of $sum"
     }
     set parts [split $path .]
-    if {[lindex $parts 0] in {xop xpnp xres}} {
+    if {[lindex $parts 0] in $scopes} {
         set scope [lindex $parts 0]
         set instance [lindex $parts 1]
     } else {

@@ -79,7 +79,7 @@ test headroom-3.1 {a window 5 mV below the mirror's edge is refused with the cor
 test headroom-3.2 {the window 5 mV above the mirror's edge passes the mirror and stops at the cascode} -body {
     set low [format %.3f [expr {$mirror_edge + 0.005}]]
     eldref::sizing::size [window mirror_above $low] $tables
-} -returnCodes error -match regexp -result {mirror_above\.yaml: .* cascode gate of 80/0\.5 sits at}
+} -returnCodes error -match regexp -result {mirror_above\.yaml: .* cascode gate of 160/1 sits at}
 
 # the window whose cascode gate just reaches its sink
 set cascode [dict get $default headroom cascode]

@@ -13,8 +13,8 @@ set netlist [file normalize build/eldref_bgr/netlist/eldref_bgr.spice]
 
 # kick devices by their kit device inside each instance
 set devices {
-    mkm m.xdut.xmkm.msky130_fd_pr__nfet_01v8
-    mkc m.xdut.xmkc.msky130_fd_pr__nfet_01v8
+    mkm m.xdut.xsu.xmkm.msky130_fd_pr__nfet_01v8
+    mkc m.xdut.xsu.xmkc.msky130_fd_pr__nfet_01v8
     mko m.xdut.xop.xmko.msky130_fd_pr__nfet_01v8
 }
 

@@ -319,7 +319,8 @@ if {[file readable $netlist]} {
 
 test loop-7.1 {the flat copy holds no eldref_opamp and no subcircuit call of the project} -constraints {} -body {
     set text [read_text $work/flat.spice]
-    list [regexp -nocase {eldref_(opamp|pnp_array|res_array)} $text] [regexp -all {(?n)^\.subckt} $text]
+    list [regexp -nocase {eldref_(opamp|mirror|startup|cap_cc|cap_co|pnp_array|res_array)} $text] \
+        [regexp -all {(?n)^\.subckt} $text]
 } -result {0 1}
 
 test loop-7.2 {the schematic at tt moves eight gates, and its loop is stable with negative feedback} -body {

@@ -358,4 +358,71 @@ test ngspice-8.6 {every run folder asks ngspice for one thread} -body {
     lindex [split [string trim [eldref::ngspice::spinit]] \n] end
 } -result {set num_threads=1}
 
+# node paths
+write_text $work/tree.spice [join {
+    ".subckt leaf A S"
+    "m1 S A INNER 0 nmos W=1 L=1"
+    ".ends"
+    ".subckt sense VDD VSS PD"
+    "xm2 VDD PD S VSS sky130_fd_pr__pfet_01v8 W=1 L=1"
+    "r1 S TB 1k"
+    "x3 TB DEEP leaf"
+    ".ends"
+    ".subckt top VDD VSS VREF PD"
+    "xsu VDD VSS PD sense"
+    "xmir VDD MG VREF VSS sky130_fd_pr__pfet_01v8 W=1 L=1"
+    "c1 MG VSS 1p"
+    ".ends"
+    ".subckt twice VDD VSS"
+    "xa VDD VSS PD sense"
+    "xb VDD VSS PD sense"
+    ".ends"
+    ".subckt flat VDD VSS VREF PD"
+    "xm2 VDD PD S VSS sky130_fd_pr__pfet_01v8 W=1 L=1"
+    "xsu VDD VSS PD sense"
+    ".ends"
+    ".subckt late VDD VSS VREF PD"
+    "xsu VDD VSS PD sense"
+    "xm2 VDD PD S VSS sky130_fd_pr__pfet_01v8 W=1 L=1"
+    ".ends"
+} \n]\n
+
+proc path {cell net {nodes {vdd 0 vref pd}}} {
+    global work
+    eldref::ngspice::node_path [eldref::ngspice::netlist_lines $work/tree.spice] $cell xdut $nodes $net
+}
+
+test ngspice-9.1 {a pin gives the node outside the instance} -body {
+    list [path top VREF] [path top vss] [path top PD]
+} -result {vref 0 pd}
+
+test ngspice-9.2 {a net of the cell itself lies under the instance} -body {
+    path top MG
+} -result xdut.mg
+
+test ngspice-9.3 {an inner net of a subcircuit lies under both instances, at any depth} -body {
+    list [path top S] [path top tb] [path top DEEP] [path top inner]
+} -result {xdut.xsu.s xdut.xsu.tb xdut.xsu.deep xdut.xsu.x3.inner}
+
+test ngspice-9.4 {a net of a flat cell is taken at the top before the same name further down, in either order} -body {
+    list [path flat S] [path late S]
+} -result {xdut.s xdut.s}
+
+test ngspice-9.5 {a net that is missing everywhere is an error} -body {
+    path top KICK
+} -returnCodes error -result {no net KICK in top or in any subcircuit below it}
+
+test ngspice-9.6 {a net found in two subcircuits at one level is an error} -body {
+    path twice S {vdd 0}
+} -returnCodes error -result {net S lies in more than one subcircuit of twice: xdut.xa.s, xdut.xb.s}
+
+test ngspice-9.7 {a cell that is not defined, or connected to the wrong count of nodes, is an error} -body {
+    list [catch {path absent S} first] $first [catch {path top S {vdd 0}} second] $second
+} -result {1 {no subcircuit absent in the netlist} 1 {top has 4 pins, against 2 nodes of xdut}}
+
+test ngspice-9.8 {a garbled netlist is an error} -body {
+    write_text $work/open.spice ".subckt top VDD VSS VREF PD\nxsu VDD VSS PD sense\n"
+    eldref::ngspice::node_path [eldref::ngspice::netlist_lines $work/open.spice] top xdut {vdd 0 vref pd} S
+} -returnCodes error -result {subcircuit top has no .ends}
+
 cleanupTests

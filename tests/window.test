@@ -514,4 +514,35 @@ test window-8.5 {a bench without as_printed reads as none, and an unknown bench 
     list [as_printed $text dc] [catch {as_printed $text nokit_bench}]
 } -result {{} 1}
 
+# the cells of a configuration, from [library] and every [[cell]]
+proc cells {text} {
+    if {![regexp -line {^cells\s*=(.*)$} $text -> value]} {
+        error "no cells in \[library\]"
+    }
+    set result [list cells [lindex [eldref::window::value $value] 0]]
+    foreach block [lrange [split [string map {[[ \x01} $text] \x01] 1 end] {
+        if {![string match {cell]]*} $block]} {
+            continue
+        }
+        set keys {}
+        foreach {-> key value} [regexp -all -inline -line {^(\w+)\s*=(.*)$} $block] {
+            dict set keys $key [lindex [eldref::window::value $value] 0]
+        }
+        lappend result [dict get $keys name] [dict remove $keys name]
+    }
+    return $result
+}
+
+test window-8.6 {the committed default configuration names the cells, layouts and ports that the writer gives} -body {
+    set written [cells [eldref::window::configuration eldref_bgr signoff/eldref_bgr.limits.toml build/eldref_bgr \
+        spec/eldref_bgr.yaml]]
+    set committed [cells [slurp signoff/eldref_bgr.toml]]
+    list [expr {$written eq $committed}] [dict get $committed cells]
+} -result {1 {eldref_pnp_array eldref_res_array eldref_opamp eldref_mirror eldref_startup eldref_cap_cc eldref_cap_co eldref_bgr}}
+
+test window-8.7 {a cell's ports are compared, so a cell with its ports swapped differs} -body {
+    set text [string map {{ports = "MG VDD"} {ports = "VDD MG"}} [slurp signoff/eldref_bgr.toml]]
+    expr {[cells $text] eq [cells [slurp signoff/eldref_bgr.toml]]}
+} -result 0
+
 cleanupTests

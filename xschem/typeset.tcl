@@ -160,7 +160,7 @@ proc note {x y height text} {
 # ELDREF_SCHEMATICS sends the schematic to another folder, where the sizing engine netlists
 # a window's core without touching the committed schematics
 proc write_schematic {cell} {
-    global here lines script sizing_file env
+    global here lines label_count script sizing_file env
     set header [list "v {xschem version=3.4.7 file_version=1.2}" "G {}" "K {}" "V {}" "S {}" "E {}"]
     lappend header "T {Written by xschem/$script from [file tail $sizing_file]. Edit the script, not this file.} 0 -440 0 0 0.4 0.4 {}"
     set folder $here
@@ -172,4 +172,8 @@ proc write_schematic {cell} {
     puts $channel [join [concat $header $lines] \n]
     close $channel
     puts "$script: wrote [expr {$folder eq $here ? "xschem/$cell.sch" : $output}]"
+
+    # a script may type out several cells
+    set lines {}
+    set label_count 0
 }

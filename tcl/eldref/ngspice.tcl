@@ -276,6 +276,73 @@ proc eldref::ngspice::subckt_pins {lines name} {
     error "no subcircuit $name in the netlist"
 }
 
+# The ngspice name of net for an instance of cell whose pins connect to nodes. A pin gives
+# its outer node, a net of cell gives instance.net, and any other net is looked for among the
+# inner nets of the subcircuits below, one level at a time, and must lie in exactly one of
+# them at the first level that holds it.
+proc eldref::ngspice::node_path {lines cell instance nodes net} {
+    set definitions [eldref::loop::definitions $lines]
+    set key [string tolower $cell]
+    if {![dict exists $definitions $key]} {
+        error "no subcircuit $cell in the netlist"
+    }
+    set pins [lindex [dict get $definitions $key] 1]
+    if {[llength $pins] != [llength $nodes]} {
+        error "$cell has [llength $pins] pins, against [llength $nodes] nodes of $instance"
+    }
+    set position [lsearch -exact -nocase $pins $net]
+    if {$position >= 0} {
+        return [lindex $nodes $position]
+    }
+
+    set level [list [string tolower $instance] $key]
+    while {[llength $level] > 0} {
+        set found {}
+        set next {}
+        foreach {path model} $level {
+            lassign [dict get $definitions $model] -> pins body
+            foreach line $body {
+                lassign [element_nodes $line] name element_nodes child
+                set candidate [string tolower $path.$net]
+                if {[lsearch -exact -nocase $element_nodes $net] >= 0
+                        && [lsearch -exact -nocase $pins $net] < 0 && $candidate ni $found} {
+                    lappend found $candidate
+                }
+                if {$child ne "" && [dict exists $definitions [string tolower $child]]} {
+                    lappend next [string tolower $path.$name] [string tolower $child]
+                }
+            }
+        }
+        if {[llength $found] == 1} {
+            return [lindex $found 0]
+        }
+        if {[llength $found] > 1} {
+            error "net $net lies in more than one subcircuit of $cell: [join $found {, }]"
+        }
+        set level $next
+    }
+    error "no net $net in $cell or in any subcircuit below it"
+}
+
+# Name, nodes and subcircuit of an element line; a two-terminal element has its first two
+# words as nodes, and only a subcircuit call names a subcircuit.
+proc eldref::ngspice::element_nodes {line} {
+    lassign [eldref::loop::element $line] kind name nodes child
+    switch -- $kind {
+        m {
+            return [list $name $nodes ""]
+        }
+        x {
+            return [list $name $nodes $child]
+        }
+    }
+    set words [regexp -all -inline {\S+} $line]
+    if {[string match -nocase {[rclvibd]*} $name]} {
+        return [list $name [lsearch -all -inline -not -glob [lrange $words 1 2] *=*] ""]
+    }
+    return [list $name {} ""]
+}
+
 proc eldref::ngspice::read_file {path} {
     set channel [open $path r]
     set text [read $channel]

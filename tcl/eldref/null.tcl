@@ -79,7 +79,7 @@ proc eldref::null::measure {temperatures values} {
 
 # core netlist
 
-# eldref_bgr and eldref_opamp of a sizing, as xschem netlists them from the schematic scripts
+# eldref_bgr of a sizing with every cell below it, as xschem netlists them from the schematic scripts
 proc eldref::null::core_netlist {root sizing folder} {
     global env
     file delete -force $folder
@@ -92,7 +92,7 @@ proc eldref::null::core_netlist {root sizing folder} {
     }
     file mkdir [file join $env(HOME) .xschem]
     try {
-        foreach script {opamp bgr} {
+        foreach script {opamp mirror startup caps bgr} {
             exec tclsh [file join $root xschem $script.tcl] 2>@1
         }
     } finally {
@@ -128,7 +128,8 @@ proc eldref::null::core_netlist {root sizing folder} {
     set channel [open $path r]
     set text [read $channel]
     close $channel
-    foreach cell {eldref_bgr eldref_opamp eldref_pnp_array eldref_res_array} {
+    foreach cell {eldref_bgr eldref_opamp eldref_mirror eldref_startup eldref_cap_cc eldref_cap_co
+            eldref_pnp_array eldref_res_array} {
         if {![regexp -line -nocase "^\\.subckt $cell " $text]} {
             error "$path holds no subcircuit $cell"
         }
@@ -267,7 +268,90 @@ proc eldref::null::run {spec tables result root folder {report puts}} {
         history [dict get $solved history]]
     {*}$report [format "null: R4 = %d units, VREF %.4f V, residual slope %+.2f uV/C" $r4_units \
         [dict get $result null vref] [expr {[dict get $result null residual] * 1e6}]]
+    dict set result netlist $netlist
     return $result
+}
+
+# The null, then the supply rejection at the top supply. A cascode length whose rejection
+# falls short is replaced by the next of the list, and the window is sized again.
+proc eldref::null::cascodes {spec tables result root folder {report puts}} {
+    set lengths $eldref::sizing::cascode_lengths
+    set need $eldref::sizing::rejection_db
+    set tried {}
+    foreach length $lengths {
+        if {[llength $tried] > 0} {
+            set result [eldref::sizing::size $spec $tables $length]
+        }
+        lappend tried $length
+        set result [run $spec $tables $result $root $folder $report]
+        set rejection [rejection $spec $tables $result [file join $folder rejection]]
+        dict set rejection need $need
+        dict set rejection tried $tried
+        {*}$report [format "rejection: cascodes of L = %s um, %.1f dB at worst at %s, %s C and %s V (needs %s dB)" \
+            [eldref::sizing::number $length] [dict get $rejection lowest] [dict get $rejection process] \
+            [eldref::sizing::number [dict get $rejection temperature]] [eldref::sizing::number [dict get $rejection vdd]] \
+            [eldref::sizing::number $need]]
+        if {[dict get $rejection lowest] >= $need} {
+            dict set result rejection $rejection
+            return $result
+        }
+    }
+    error "[dict get $spec file]: no cascode length of [join $lengths {, }] um gives $need dB of supply rejection\
+        at [eldref::sizing::number [dict get $spec vdd_max]] V: the longest gives\
+        [format %.1f [dict get $rejection lowest]] dB at [dict get $rejection process],\
+        [eldref::sizing::number [dict get $rejection temperature]] C"
+}
+
+# supply rejection at 1 kHz
+
+# The psrr bench's deck at the window's top supply, on the nulled core with its rounded
+# resistors, for each process section of the kit at both temperature ends and 27 C.
+proc eldref::null::rejection_deck {netlist process temperature vdd} {
+    set lines [list "* eldref rejection at $process, $temperature C and $vdd V" \
+        ".lib [eldref::ngspice::library] $process" ".temp $temperature" $netlist \
+        "vdd vdd 0 $vdd" "vpd pd 0 0" "xdut vdd 0 vref pd eldref_bgr" "cl vref 0 1p" \
+        .control "option method=gear" "optran 0 0 0 0.5u 100u 10u" "option keepopinfo" \
+        {alter @vdd[acmag] = 1} "ac lin 1 1k 1k" \
+        {let vref_op = op1.v(vref)} {echo "vref_op = $&vref_op"} \
+        {let psrr_1k_db = -db(v(vref))} {echo "psrr_1k_db = $&psrr_1k_db"} .endc .end]
+    return [join $lines \n]\n
+}
+
+proc eldref::null::rejection {spec tables result folder} {
+    set state [dict get $result state]
+    set unit [dict get $state unit]
+    set counts [dict get $result counts]
+    set resistances {}
+    foreach name {r2a r2b r3 r4} {
+        dict set resistances $name [expr {[dict get $counts $name] * $unit}]
+    }
+    set netlist [with_resistors [dict get $result netlist] [dict get $spec device] \
+        [dict get $state length] $unit $tables [dict get $state kind] $resistances]
+    set vdd [dict get $spec vdd_max]
+    set temperatures [lsort -unique -real [list [dict get $spec temp_min] \
+        [expr {min([dict get $spec temp_max], max([dict get $spec temp_min], 27))}] [dict get $spec temp_max]]]
+    set runs {}
+    foreach process {tt ss ff sf fs} {
+        foreach temperature $temperatures {
+            dict set runs ${process}_$temperature [rejection_deck $netlist $process $temperature $vdd]
+        }
+    }
+    set logs [eldref::ngspice::run_all $folder $runs]
+    set lowest ""
+    dict for {name log} $logs {
+        lassign [split $name _] process temperature
+        set figures [eldref::ngspice::figures $log {vref_op psrr_1k_db}]
+        set vref [dict get $figures vref_op]
+        if {$vref < 0.5 || $vref > 0.7} {
+            error "rejection run $name ended with VREF at $vref V, not the running state"
+        }
+        set value [dict get $figures psrr_1k_db]
+        if {$lowest eq "" || $value < [lindex $lowest 0]} {
+            set lowest [list $value $process $temperature]
+        }
+    }
+    lassign $lowest value process temperature
+    return [dict create lowest $value process $process temperature $temperature vdd $vdd]
 }
 
 proc eldref::null::at_ratio {context r3 r4 ratio} {

@@ -21,9 +21,12 @@ namespace eval eldref::sizing {
     variable mirror_lengths {10 9.5 9 8.5 8 7.5 7 6.5 6 5.5 5 4.5 4 3.5 3 2.5 2}
     variable width_grid 0.5
 
-    # cascodes: wide and short, with the mirror's drain held at vds_mirror
-    variable cascode_width 80.0
-    variable cascode_length 0.5
+    # Cascodes keep one W/L and take the shortest length of the list whose supply rejection
+    # reaches rejection_db at the window's top supply. At 0.5 um the kit gives the R4 leg's
+    # cascode an impact-ionisation current into VREF that held the rejection near 53 dB.
+    variable cascode_aspect 160.0
+    variable cascode_lengths {1 2 4}
+    variable rejection_db 60.0
     variable vds_mirror 0.15
     variable vds_cascode 0.15
 
@@ -117,7 +120,7 @@ proc eldref::sizing::window_temperatures {spec} {
 
 # the sizing
 
-proc eldref::sizing::size {spec tables} {
+proc eldref::sizing::size {spec tables {cascode_length ""}} {
     variable anchor
     variable r3_units
     variable strip_width
@@ -208,6 +211,11 @@ proc eldref::sizing::size {spec tables} {
     dict set result thesis_slope [expr {([eldref::equations::vbe_value $fit 120] \
         - [eldref::equations::vbe_value $fit -20]) / 140.0}]
 
+    if {$cascode_length eq ""} {
+        variable cascode_lengths
+        set cascode_length [lindex $cascode_lengths 0]
+    }
+    dict set result cascode_length $cascode_length
     with_counts $spec $tables $result $r2_units $r4_units
 }
 
@@ -266,7 +274,8 @@ proc eldref::sizing::with_counts {spec tables result r2_units r4_units} {
     }
     dict set result supply $supply
 
-    dict set result headroom [headroom $spec $tables $temperatures $branch $veb]
+    dict set result headroom [headroom $spec $tables $temperatures $branch $veb \
+        [dict get $result cascode_length]]
     dict set result devices [devices $result]
     return $result
 }
@@ -360,16 +369,14 @@ proc eldref::sizing::mirror_gate {vdd current_of width length tables corner t} {
     expr {$vdd - [eldref::tables::vgs $tables $corner p $current $width $length 0 $t]}
 }
 
-proc eldref::sizing::cascode_gate {vdd current_of tables corner t} {
-    variable cascode_width
-    variable cascode_length
+proc eldref::sizing::cascode_gate {vdd current_of width length tables corner t} {
     variable vds_mirror
     set current [dict get $current_of $t]
     expr {$vdd - $vds_mirror - [eldref::tables::vgs $tables $corner p $current \
-        $cascode_width $cascode_length $vds_mirror $t]}
+        $width $length $vds_mirror $t]}
 }
 
-proc eldref::sizing::headroom {spec tables temperatures branch veb} {
+proc eldref::sizing::headroom {spec tables temperatures branch veb cascode_length} {
     variable mirror_area
     variable mirror_lengths
     variable width_grid
@@ -378,8 +385,8 @@ proc eldref::sizing::headroom {spec tables temperatures branch veb} {
     variable sink_thermal_voltages
     variable vds_mirror
     variable vds_cascode
-    variable cascode_width
-    variable cascode_length
+    variable cascode_aspect
+    set cascode_width [expr {$cascode_aspect * $cascode_length}]
     set file [dict get $spec file]
     set vdd [dict get $spec vdd_min]
     set current_of {}
@@ -414,7 +421,7 @@ proc eldref::sizing::headroom {spec tables temperatures branch veb} {
         corner $corner temperature $t need $need]]
 
     # cascode gate against the bias sink
-    lassign [lowest $tables $temperatures [list eldref::sizing::cascode_gate $vdd $current_of]] \
+    lassign [lowest $tables $temperatures [list eldref::sizing::cascode_gate $vdd $current_of $cascode_width $cascode_length]] \
         gate corner t
     set sink [expr {$sink_thermal_voltages * [eldref::equations::thermal_voltage [expr {$t + 273.15}]]}]
     if {$gate < $sink} {
@@ -621,6 +628,20 @@ proc eldref::sizing::null_lines {result} {
         "  box_ppm_per_c: [fixed [dict get $null box] 2]" \
         "  vref_v: [fixed [dict get $null vref] 4]" \
         "  vref_error_mv: [fixed [expr {([dict get $null vref] - [dict get $result spec vref]) * 1e3}] 2]" \
+        "" \
+        {*}[rejection_lines $result]
+}
+
+proc eldref::sizing::rejection_lines {result} {
+    if {![dict exists $result rejection]} {
+        return {}
+    }
+    set rejection [dict get $result rejection]
+    list "rejection:" \
+        "  lowest_db: [fixed [dict get $rejection lowest] 1]" \
+        "  need_db: [number [dict get $rejection need]]" \
+        "  lowest_at: \[[dict get $rejection process], [number [dict get $rejection temperature]], [number [dict get $rejection vdd]]\]" \
+        "  cascode_lengths_tried: \[[join [lmap length [dict get $rejection tried] {number $length}] {, }]\]" \
         ""
 }
 

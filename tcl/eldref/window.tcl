@@ -322,12 +322,16 @@ proc eldref::window::benches {spec template_folder output_folder} {
 proc eldref::window::configuration {name limits folder source} {
     set lines [list "# written by bin/eldref window from $source" "include = \"$limits\"" "name = \"$name\"" "" \
         {[library]} \
-        {cells = ["eldref_pnp_array", "eldref_res_array", "eldref_opamp", "eldref_bgr"]} \
+        {cells = ["eldref_pnp_array", "eldref_res_array", "eldref_opamp", "eldref_mirror", "eldref_startup", "eldref_cap_cc", "eldref_cap_co", "eldref_bgr"]} \
         "layout = \"$folder/gds/{cell}.gds\"" "schematic = \"$folder/netlist/{cell}.spice\"" ""]
     foreach {cell drawn ports} {
         eldref_pnp_array 1 "E1 E8 EREF VSS"
         eldref_res_array 1 "VA VB E8 VREF VSS"
         eldref_opamp 0 "VDD VSS INP INN OUT NB KICK"
+        eldref_mirror 1 "VDD VSS MG CG NB VA VB VREF"
+        eldref_startup 0 "VDD VSS PD VA EREF MG CG NB VREF KICK"
+        eldref_cap_cc 1 "MG VDD"
+        eldref_cap_co 1 "VREF VSS"
         eldref_bgr 0 "VDD VSS VREF PD"
     } {
         lappend lines {[[cell]]} "name = \"$cell\""

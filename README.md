@@ -1,6 +1,6 @@
 # Eldref
 
-Eldref sizes, draws and proves a sub-1 V current-mode bandgap reference, eldref_bgr, on SKY130. The reference gives 0.6 V from a supply of 1.4 V to 1.95 V over -40 °C to 125 °C. This release holds the sizing engine, which turns a specification into a sizing from the kit's simulated devices, and the whole core as an xschem schematic with its opamp, start-up and power-down, for two supply windows. ngspice benches prove it at every corner of the specification, including start-up from every initial state of a fixed list, start-up in mismatch samples and output noise. The first two cells of the core, the PNP array and the resistor array, are laid out in Magic from that sizing and taken through DRC, LVS and extraction.
+Eldref sizes, draws and proves a sub-1 V current-mode bandgap reference, eldref_bgr, on SKY130. The reference gives 0.6 V from a supply of 1.4 V to 1.95 V over -40 °C to 125 °C. This release holds the sizing engine, which turns a specification into a sizing from the kit's simulated devices, and the whole core as an xschem schematic with its opamp, start-up and power-down, for two supply windows. ngspice benches prove it at every corner of the specification, including start-up from every initial state of a fixed list, start-up in mismatch samples and output noise. The schematic is split into the cells of the layout. The PNP array, the resistor array, the mirror bank and the two capacitors are laid out in Magic from that sizing and taken through DRC, LVS and extraction, and the opamp, the start-up and the top cell follow.
 
 ## Setting up
 
@@ -48,7 +48,7 @@ signoff run build/NAME/NAME.toml
 
 | Tool | Used for |
 |---|---|
-| Magic 8.3 | layout generators and the guard-ring check |
+| Magic 8.3 | layout generators and the layout check |
 | xschem 3.4 | schematics and their netlists |
 | ngspice | simulation |
 | netgen, KLayout | used by signoff for LVS and DRC |
