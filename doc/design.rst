@@ -112,21 +112,21 @@ The pass table of both windows below is what ``make sizing`` printed for the com
    * - eldref_bgr
      - 1
      - 10.02414
-     - +2.620
+     - +2.880
    * - eldref_bgr
      - 2
-     - 9.99456
-     - -0.144
+     - 9.99163
+     - -0.130
    * - eldref_bgr_1v62_1v95
      - 1
      - 10.02414
-     - +2.771
+     - +3.045
    * - eldref_bgr_1v62_1v95
      - 2
-     - 9.99286
-     - -0.140
+     - 9.98977
+     - -0.134
 
-Both windows then keep 80 units of R2, 22.32 ppm/°C and 22.40 ppm/°C of box value at tt, and 39 units of R4, with VREF 2.0 mV above 0.6 V at tt and 27 °C. tests/null.test compares the default window's box value with the temp bench run on the committed schematic at tt and 1.8 V, and the two lie within 1 ppm/°C (22.32 against 21.89).
+Both windows then keep 80 units of R2, 22.60 ppm/°C and 22.72 ppm/°C of box value at tt, and 39 units of R4, with VREF 2.0 mV above 0.6 V at tt and 27 °C. tests/null.test compares the default window's box value with the temp bench run on the committed schematic at tt and 1.8 V, and the two lie within 1 ppm/°C (22.60 against 22.17 from ``signoff run``).
 
 The thesis's output equation (A Sub 1 V Bandgap Reference Circuit, section 3.4, equation (3.22)) is implemented beside the Banba equation for the rival design. The thesis's own figures are recomputed in the unit tests and only compared with, never used as limits.
 
@@ -478,25 +478,25 @@ Each group is checked by the 40 seeds of the mismatch row with only that group's
      - 1.45 mV
      - 1.28 mV
    * - Opamp fold sources MF1, MF2
-     - 2.34 mV
-     - 2.50 mV
+     - 2.35 mV
+     - 2.51 mV
    * - Opamp NMOS mirror MNM1, MNM2
      - 0.76 mV
      - 0.71 mV
    * - Core mirror legs MA, MB, M4
-     - 3.08 mV
+     - 3.09 mV
      - 3.32 mV
    * - Resistors
-     - 1.56 mV
-     - 1.55 mV
+     - 1.57 mV
+     - 1.68 mV
    * - PNPs, cascodes, bias and start-up
      - 0.44 mV
-     - 0.44 mV
+     - 0.35 mV
    * - Root sum of squares
-     - 4.50 mV
-     - 4.70 mV
+     - 4.52 mV
+     - 4.73 mV
 
-The budget's three sigma of 13.51 mV is 0.93 times the 14.47 mV of the 40-sample Monte Carlo, inside the 11% error of a 40-sample estimate. Each group agrees with its own Monte Carlo within about 12%. The group deviations of each seed add up to the full deviation within 0.04 mV rms, so the circuit is linear over the spread. Leg B weighs most, because its error enters both the balance of A against B and the output leg. The resistor head term carries about 44% of each strip's variance, so longer strips would cut the resistor share. All 40 samples lie between 0.5939 V and 0.6131 V.
+The budget's three sigma of 13.55 mV equals the 13.54 mV of the 40-sample Monte Carlo, whose own error is about 11%. Each group agrees with its own Monte Carlo within about 20%, the smallest group, the PNPs, cascodes, bias and start-up, least. The group deviations of each seed add up to the full deviation within 0.04 mV rms, so the circuit is linear over the spread. Leg B weighs most, because its error enters both the balance of A against B and the output leg. The resistor head term carries about 44% of each strip's variance, so longer strips would cut the resistor share. All 40 samples lie between 0.5941 V and 0.6132 V. The figures are those of ``make studies`` on the committed schematic with the cascodes of 160/1.
 
 Loop
 ~~~~
