@@ -59,26 +59,26 @@ LAYOUTS = $(ARRAYS) eldref_mirror $(CAPACITORS)
 layouts: $(LAYOUTS:%=build/eldref_bgr/gds/%.gds)
 
 # magic exits with status 0 after a tcl error, so the rule looks for its output
-build/eldref_bgr/gds/eldref_pnp_array.gds: layout/pnp_array.tcl $(SIZING)
+build/eldref_bgr/gds/eldref_pnp_array.gds: layout/pnp_array.tcl layout/common.tcl $(SIZING)
 	@mkdir -p build/eldref_bgr/gds build/eldref_bgr/mag
 	rm -f $@
 	$(MAGIC) layout/pnp_array.tcl </dev/null
 	test -s $@
 
-build/eldref_bgr/gds/eldref_res_array.gds: layout/res_array.tcl $(SIZING)
+build/eldref_bgr/gds/eldref_res_array.gds: layout/res_array.tcl layout/common.tcl $(SIZING)
 	@mkdir -p build/eldref_bgr/gds build/eldref_bgr/mag
 	rm -f $@
 	$(MAGIC) layout/res_array.tcl </dev/null
 	test -s $@
 
-build/eldref_bgr/gds/eldref_mirror.gds: layout/mirror.tcl $(SIZING)
+build/eldref_bgr/gds/eldref_mirror.gds: layout/mirror.tcl layout/common.tcl $(SIZING)
 	@mkdir -p build/eldref_bgr/gds build/eldref_bgr/mag
 	rm -f $@
 	$(MAGIC) layout/mirror.tcl </dev/null
 	test -s $@
 
 # one run of layout/caps.tcl writes both capacitor cells
-$(CAPACITORS:%=build/eldref_bgr/gds/%.gds) &: layout/caps.tcl $(SIZING)
+$(CAPACITORS:%=build/eldref_bgr/gds/%.gds) &: layout/caps.tcl layout/common.tcl $(SIZING)
 	@mkdir -p build/eldref_bgr/gds build/eldref_bgr/mag
 	rm -f $(CAPACITORS:%=build/eldref_bgr/gds/%.gds)
 	$(MAGIC) layout/caps.tcl </dev/null

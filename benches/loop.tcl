@@ -77,7 +77,8 @@ if {[catch {eldref::ngspice::write_file $cells_path $cells\n} message]} {
 # closed loop
 # Middlebrook's double injection at the cut: vinj in series from MG to the gates, then iinj
 # into the gates, one at a time. The operating point comes from a power-up transient
-# integrated by gear, as in the temp bench.
+# integrated by gear, as in the temp bench, and is held for 10 us as a transient first,
+# because a pseudo-transient cut short keeps a core that is still starting.
 set common [string map [list @HEADER@ [file normalize $env(SIGNOFF_HEADER)] @CELLS@ $cells_path] {.include @HEADER@
 .include @CELLS@
 vdd vdd 0 {vdd}
@@ -91,16 +92,18 @@ iinj 0 mg_load dc 0 ac 0
 voffset vb_load vb dc 0 ac 0
 
 .control
-option method=gear
+option method=gear noinit
 optran 0 0 0 0.5u 100u 10u
-op
+tran 1u 10u
 let vdd_set = @vdd[dc]
-let vdd_op = v(vdd)
-let vref_op = v(vref)
-let mg_op = v(mg)
+let vdd_op = v(vdd)[0]
+let vref_op = v(vref)[0]
+let vref_move = vecmax(v(vref)) - vecmin(v(vref))
+let mg_op = v(mg)[0]
 echo "vdd_set = $&vdd_set"
 echo "vdd_op = $&vdd_op"
 echo "vref_op = $&vref_op"
+echo "vref_move = $&vref_move"
 print mg_op
 
 alter @vinj[acmag] = 1
@@ -168,7 +171,7 @@ if {[catch {set logs [eldref::ngspice::run_all $runs_folder [dict create closed 
 }
 set log [dict get $logs closed]
 if {[catch {
-    set figures [eldref::ngspice::figures $log {vdd_set vdd_op vref_op return_ratio}]
+    set figures [eldref::ngspice::figures $log {vdd_set vdd_op vref_op vref_move return_ratio}]
     if {![regexp -line {^mg_op\s*=\s*(\S+)\s*$} $log -> mg_op] || ![string is double -strict $mg_op]} {
         error "no figure 'mg_op' in the ngspice log"
     }
@@ -184,6 +187,9 @@ if {abs($vdd_op - $vdd_set) > 1e-3} {
 }
 if {$vref_op < 0.5 || $vref_op > 0.7} {
     fail "VREF is $vref_op V at the operating point, outside 0.5 V to 0.7 V; the block is not running"
+}
+if {!($vref_move < 10e-6)} {
+    fail "VREF moves by $vref_move V in the 10 us hold of the operating point; the block has not settled"
 }
 
 set held_runs [dict create held [string map [list {{mg_op}} $mg_op] [held $common mg_load]]]

@@ -26,20 +26,23 @@ end
 
 * running
 * A plain operating point can settle in the false high state, so this one comes from a power-up
-* transient with a 10 us supply ramp, integrated by gear as in the temp bench.
+* transient with a 10 us supply ramp, integrated by gear as in the temp bench. The transient's
+* end is then held for 10 us, because a pseudo-transient cut short keeps a core that is still
+* starting as its operating point.
 alter vpd dc = 0
-option method=gear
+option method=gear noinit
 optran 0 0 0 0.5u 100u 10u
-op
+tran 1u 10u
 let supply = @vdd[dc]
-let vdd_run = v(vdd)
-let vref_run = v(vref)
+let vdd_run = v(vdd)[0]
+let vref_run = v(vref)[0]
+let vref_move = vecmax(v(vref)) - vecmin(v(vref))
 let vdd_error = abs(vdd_run - supply)
-let idd_ua = -i(vdd) * 1e6
-if vdd_error < 1e-3 and vref_run > 0.5 and vref_run < 0.7
+let idd_ua = -i(vdd)[0] * 1e6
+if vdd_error < 1e-3 and vref_run > 0.5 and vref_run < 0.7 and vref_move < 10e-6
   echo "idd_ua = $&idd_ua"
 else
-  echo "no supply figure: VDD at $&vdd_run V and VREF at $&vref_run V, supply current $&idd_ua uA"
+  echo "no supply figure: VDD at $&vdd_run V and VREF at $&vref_run V, VREF moving by $&vref_move V in the hold, supply current $&idd_ua uA"
 end
 .endc
 .end

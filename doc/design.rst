@@ -23,7 +23,7 @@ A specification is a YAML file in spec/.
      - Meaning
    * - name
      - eldref_bgr
-     - window name, which names the sizing file
+     - window name, which names the sizing file and must equal the file's name
    * - kit
      - sky130A
      - the only kit the engine sizes for
@@ -46,7 +46,7 @@ A specification is a YAML file in spec/.
      - res_high_po
      - type of all four resistors, res_high_po or res_xhigh_po
 
-The reader refuses a missing, unknown, doubled or mistyped key with an error that names the file, the line and the key. It also refuses a kit other than sky130A, a supply above 1.95 V, where the 1.8 V devices are no longer modelled, n = 1, which gives no PTAT voltage, and any n other than 8, which the 5 × 5 PNP array cannot place.
+The reader refuses a missing, unknown, doubled or mistyped key with an error that names the file, the line and the key. It also refuses a kit other than sky130A, a supply above 1.95 V, where the 1.8 V devices are no longer modelled, n = 1, which gives no PTAT voltage, and any n other than 8, which the 5 × 5 PNP array cannot place. ``bin/eldref size``, ``limits`` and ``window`` refuse a specification whose name differs from its file name before they simulate or write anything, because ``make`` builds a window by its file name and the engine writes its files by its name.
 
 spec/eldref_bgr_1v62_1v95.yaml is a second window of 1.62 V to 1.95 V with the same rows. Each window is built and signed off as the section Supply windows describes.
 
@@ -451,13 +451,23 @@ The figures below come from ``signoff run signoff/eldref_bgr.toml`` on the commi
      - 1.7e-5
      - 0.035
      - ss, 125 °C, 1.95 V
+   * - phase_margin
+     - ≥ 45°
+     - 70.9
+     - 84.3
+     - ff_rhigh, -40 °C, 1.4 V
+   * - gain_margin
+     - ≥ 10 dB
+     - 23.6
+     - 26.4
+     - sf_rlow, -40 °C, 1.95 V
    * - noise (stretch)
      - ≤ 1 µV/√Hz
      - 1.01
      - 1.42
      - sf, 27 °C, 1.4 V, missed
 
-The second window, judged by ``signoff run signoff/eldref_bgr_1v62_1v95.toml`` at its own corners and supplies, gave 21.5 to 24.6 ppm/°C, 0.15 mV to 0.24 mV of line change over 1.62 V to 1.95 V, 61.3 dB to 66.0 dB of PSRR, 13.0 µA to 20.0 µA of supply current, start-up within 33.8 µs and 22.8 µs in the mismatch samples, VREF of 0.598 V to 0.603 V, at most 0.011 µA and 0.035 mV in power-down and 1.00 µV/√Hz to 1.42 µV/√Hz of noise, all on the schematic.
+The second window, judged by ``signoff run signoff/eldref_bgr_1v62_1v95.toml`` at its own corners and supplies, gave 21.5 to 24.6 ppm/°C, 0.15 mV to 0.24 mV of line change over 1.62 V to 1.95 V, 61.3 dB to 66.0 dB of PSRR, 13.0 µA to 20.0 µA of supply current, start-up within 33.8 µs and 22.8 µs in the mismatch samples, VREF of 0.598 V to 0.603 V, at most 0.011 µA and 0.035 mV in power-down, 72.7° to 85.0° of phase margin, 23.3 dB to 25.9 dB of gain margin and 1.00 µV/√Hz to 1.42 µV/√Hz of noise, all on the schematic.
 
 The mismatch row is judged by signoff as the sigma of VREF over 40 fixed seeds of the kit's mismatch models at tt, each from the dc bench after a supply ramp. Its limit of 8.33 mV of sigma is the specification's 25 mV of three sigma. ``signoff run`` gave sigma = 4.51 mV, with VREF from 0.5941 V to 0.6132 V, and the second window's schematic gave 4.20 mV. Each device of the netlist draws its own mismatch from the seed, so a device added anywhere changes every sample. Before MSPD and MKO were added, the same seeds gave 4.82 mV and 4.50 mV.
 
@@ -514,7 +524,7 @@ The bench runs three ngspice decks, one after the other.
      - Circuit
      - Gives
    * - closed
-     - the cut closed by a source of 0 V, the operating point from a power-up transient integrated by gear
+     - the cut closed by a source of 0 V, the operating point from a power-up transient integrated by gear and then held for 10 µs
      - the running point, and the return ratio by Middlebrook's double injection from 1 mHz to 1 GHz at 20 points a decade
    * - held
      - MG and every moved gate held at the running MG
@@ -534,6 +544,8 @@ The bench fails, and prints no margin, in each of these cases.
      - Reason
    * - VDD more than 1 mV from its set value, or VREF outside 0.5 V to 0.7 V, at the running point
      - the pseudo-transient did not finish, or the block is not running
+   * - VREF moving by 10 µV or more in the 10 µs hold of the running point
+     - the pseudo-transient ended before the block settled
    * - VREF of a held deck more than 1 mV from the running VREF
      - the held cut is not the running point
    * - a return ratio at DC of zero or below
@@ -691,7 +703,9 @@ The table below is the output of ``make loop`` on the committed schematic, each 
 
 The second window's schematic, through ``signoff sim signoff/eldref_bgr_1v62_1v95.toml loop --schematic`` at tt, ss, sf, sf_rlow and ff_rhigh and both supply ends, gave 73.2° to 79.2° of phase margin, 23.3 dB to 24.7 dB of gain margin and 77.0 dB to 80.3 dB of opamp gain, with a positive conductance at MG everywhere.
 
-tests/loop.test checks the bench against a hand calculation. A stand-in for eldref_bgr made of level-1 followers without output conductance and of ideal transconductors gives a loop of 1000 with real poles at 1 kHz, 2 MHz and 20 MHz. By hand the phase margin is 63.01° and the gain margin 26.85 dB, and the bench prints 63.00° and 26.85 dB, with 40 dB of opamp gain and 10 nS at MG as the stand-in's resistors set them. The same stand-in with positive feedback at DC fails, a conductance of -0.1 nS at MG fails and +0.1 nS passes, VREF of 0.498 V and 0.705 V fail and 0.504 V and 0.699 V pass. A flat copy of the schematic netlist moves the same eight gates and gives the same margins as the hierarchical one at tt. In ``make studies``, studies/loop_step.tcl steps 20 nA into MG of the running schematic as a second simulation, and MG settles with 0.51% overshoot at tt, 27 °C and 1.8 V, 4.13% at sf, -40 °C and 1.4 V and none at fs, 125 °C and 1.4 V.
+The rows phase_margin and gain_margin of both windows judge the bench in ``signoff run`` at every corner, at -40 °C and 125 °C and at both supply ends of the window, 32 runs a window. On the committed schematic the default window gave 70.9° to 84.3° of phase margin, least at ff_rhigh, -40 °C and 1.4 V, and 23.6 dB to 26.4 dB of gain margin, least at sf_rlow, -40 °C and 1.95 V. The second window gave 72.7° to 85.0°, least at ff_rhigh, -40 °C and 1.62 V, and 23.3 dB to 25.9 dB, least at sf_rlow, -40 °C and 1.95 V.
+
+tests/loop.test checks the bench against a hand calculation. A stand-in for eldref_bgr made of level-1 followers without output conductance and of ideal transconductors gives a loop of 1000 with real poles at 1 kHz, 2 MHz and 20 MHz. By hand the phase margin is 63.01° and the gain margin 26.85 dB, and the bench prints 63.00° and 26.85 dB, with 40 dB of opamp gain and 10 nS at MG as the stand-in's resistors set them. The same stand-in with positive feedback at DC fails, with its first pole moved to 100 kHz so that its loop of -0.5 settles within the pseudo-transient. A conductance of -0.1 nS at MG fails and +0.1 nS passes, VREF of 0.498 V and 0.705 V fail and 0.504 V and 0.699 V pass, and VREF creeping by 10.1 µV in the hold fails and by 9.9 µV passes. The core cut at 8 µs at tt, 27 °C and 1.95 V fails as not settled. A flat copy of the schematic netlist moves the same eight gates and gives the same margins as the hierarchical one at tt. In ``make studies``, studies/loop_step.tcl steps 20 nA into MG of the running schematic as a second simulation, and MG settles with 0.51% overshoot at tt, 27 °C and 1.8 V, 4.13% at sf, -40 °C and 1.4 V and none at fs, 125 °C and 1.4 V.
 
 Start-up benches
 ~~~~~~~~~~~~~~~~
@@ -783,7 +797,7 @@ Noise
 
 The noise bench, benches/noise.sp, prints vn_1k_uv, the noise density of VREF at 1 kHz, from a noise analysis about the running state. Its operating point comes from a power-up transient integrated by gear, as in the temp bench, because the noise analysis takes the flicker and shot noise of each PNP from its base current at that point. The bench prints no figure unless its operating point passes the check of section Comparisons and the density is a positive number. The stretch row of 1 µV/√Hz is missed at every corner of both windows, with 1.12 µV/√Hz at tt and 1.42 µV/√Hz at sf, 27 °C and 1.4 V (``signoff sim`` of the noise bench on the schematic).
 
-In ``make studies``, studies/noise.tcl repeats the analysis at tt, 27 °C and 1.8 V and lists each group of devices with its density at VREF, its share of the noise power and the flicker part of that share.
+In ``make studies``, studies/noise.tcl repeats the analysis at tt, 27 °C and 1.8 V and lists each group of devices with its density at VREF, its share of the noise power and the flicker part of that share. The table and the study's figures below are from ``make build/studies/noise.out`` on the committed sizing.
 
 .. list-table::
    :header-rows: 1
@@ -793,35 +807,35 @@ In ``make studies``, studies/noise.tcl repeats the analysis at tt, 27 °C and 1.
      - Share of power
      - Flicker part
    * - PNPs, Q1 and the Q8 bank
-     - 0.725
-     - 41.7%
+     - 0.702
+     - 39.1%
      - 98%
    * - Opamp input pair MIN1, MIN2
-     - 0.548
-     - 23.8%
+     - 0.564
+     - 25.2%
      - 60%
    * - NMOS mirror MNM1, MNM2
-     - 0.394
-     - 12.3%
+     - 0.407
+     - 13.1%
      - 35%
    * - Core mirror legs
-     - 0.377
-     - 11.3%
+     - 0.375
+     - 11.1%
      - 52%
    * - Fold sources MF1, MF2
-     - 0.336
-     - 9.0%
+     - 0.346
+     - 9.5%
      - 37%
    * - Resistors
-     - 0.151
-     - 1.8%
+     - 0.154
+     - 1.9%
      - 0%
    * - Total
-     - 1.122
+     - 1.123
      - 100%
      -
 
-The sum of the contributions equals the total within 0.1%. Two figures were checked by a second method. The thermal noise of R4 is 54.12 nV/√Hz against √(4kTR4) of 54.14 nV/√Hz. MIN1 alone at its operating point gives 65.7 nV/√Hz at its gate, which the offset gain of 5.91 at 1 kHz carries to 0.389 µV/√Hz at VREF, against 0.387 µV/√Hz in the study. The whole opamp gives about 128 nV/√Hz at its input, against 364 nV/√Hz for the plan's first split (design review finding R13).
+The sum of the contributions equals the total within 0.1%. Two figures were checked by a second method. The thermal noise of R4, summed over its 39 units in the ngspice log of the same run, is 54.13 nV/√Hz against √(4kTR4) of 54.14 nV/√Hz for 39 units of 4534 Ω. MIN1 alone at its operating point gives 65.7 nV/√Hz at its gate, which the offset gain of 5.91 at 1 kHz carries to 0.389 µV/√Hz at VREF, against 0.399 µV/√Hz in the study. The whole opamp gives about 128 nV/√Hz at its input, against 364 nV/√Hz for the plan's first split (design review finding R13).
 
 Larger input devices alone cannot meet the row, because the pair works in weak inversion and its thermal noise is set by its current. A pair of 384/8.4, nine times the area, gives 1.046 µV/√Hz at tt. Twice the tail current (MT of 40/4), fold sources of 141/8 that keep the fold cascodes at their present current and a pair of 256/2.8 give 0.96 µV/√Hz at tt and keep the tail headroom at fs, 125 °C and 1.4 V, at the cost of about 1 µA of supply current and a phase margin of 48.8° at worst. That split was tried on a copy of the netlist only, and start-up, tc, line and mismatch were not run on it. The PNPs alone give 1.14 µV/√Hz at sf, 27 °C and 1.4 V, so the row at sf and sf_rlow needs a lower noise gain, such as a larger emitter ratio.
 
@@ -837,7 +851,9 @@ tests/core.test compares two figures that signoff does not simulate again with t
 
 Every bench that needs the running state finds it with a power-up transient of ngspice, integrated by gear. A trapezoidal transient can end away from a DC solution. At ff, -40 °C and 1.95 V the supply bench read 21.09 µA after it, against 19.70 µA with gear and from a Newton solve seeded with the transient's node voltages. Each point of the line bench costs a whole transient, so the bench takes twelve points across the window, each an operating point of its own at a supply from a list. At all 24 corners and temperatures of the default window the twelve points gave the same dvref_mv as a sweep in steps of 10 mV within 0.1 µV.
 
-A pseudo-transient that fails or ends too early leaves its operating point without notice, at the zero state with VDD at 0 V or with the core still starting. The temp, line, psrr, supply and noise benches therefore print a figure only where VDD lies within 1 mV of its set value, which in the line bench is the listed supply of the point, and VREF lies between 0.5 V and 0.7 V, at every point of a sweep. Otherwise a bench prints a line that begins with "no" and names VDD and VREF, and signoff fails the row at that corner for want of its figure. The power-down point of the supply bench checks VDD alone. The loop bench makes the same check on its own decks.
+A pseudo-transient that fails or ends too early leaves its operating point without notice, at the zero state with VDD at 0 V or with the core still starting, because ngspice keeps the state at the transient's end whether or not it has settled. The temp, line, psrr, supply and noise benches therefore hold each operating point for 10 µs as a transient, whose first sample is that point, and print a figure only where VDD lies within 1 mV of its set value, which in the line bench is the listed supply of the point, VREF lies between 0.5 V and 0.7 V and VREF moves by less than 10 µV in the hold, at every point of a sweep. Otherwise a bench prints a line that begins with "no" and names VDD, VREF and the movement in the hold, and signoff fails the row at that corner for want of its figure. The power-down point of the supply bench checks VDD alone. The loop bench makes the same checks on its own decks and fails without a figure.
+
+The temp bench lists its temperatures and takes one hold at each, as the line bench does with its supplies, so that every point is a held operating point and the last one is the top of the range as written. The psrr and noise benches solve the pseudo-transient once for the hold and once more for their small-signal analysis, and ngspice solves it to the same point both times. At tt, 27 °C and 1.95 V a core cut at 8 µs moves by 19.3 mV in the hold, and the settled core by less than 0.001 µV. Run twice on one core at tt, 27 °C and 1.8 V, each with the kit's library load of about 2 s, the supply and line benches took as long with the hold as without it within the spread of the runs, the temp bench 19.9 s against 19.1 s, and the psrr, noise and loop benches about 0.8 s more a run for their second pseudo-transient.
 
 .. list-table::
    :header-rows: 1
@@ -854,15 +870,23 @@ A pseudo-transient that fails or ends too early leaves its operating point witho
      - temp, psrr, supply and noise withhold their figures
    * - VDD 0.9 mV low
      - every bench prints its figure
+   * - stand-in core with VREF creeping by 10.1 µV in the hold, throughout or at the first, a middle or the last point of a sweep
+     - every bench withholds its figure
+   * - stand-in core with VREF creeping by 9.9 µV in the hold
+     - every bench prints its figure
    * - the core at tt, 27 °C and 1.8 V with the pseudo-transient's ramp cut to 5 µs and its end to 6 µs
      - every bench withholds its figure, with VREF near 0.99 V in the start-up's overshoot, where psrr would have read 72.7 dB and supply 15.88 µA
+   * - the core at tt, 27 °C and 1.95 V with the pseudo-transient cut at 8 µs (design review finding K4)
+     - every bench withholds its figure, with VREF at 0.5957 V and still rising, where psrr would have read 60.93 dB and supply 15.48 µA
+   * - the same core after the full stop
+     - psrr, supply and noise print 65.90 dB, 16.44 µA and 1.12 µV/√Hz, the figures of a stop at 200 µs
 
-The same stand-in gives the hand values of each figure, 1.667 ppm/°C for 165 µV over 165 °C at 0.6 V, 0.55 mV for 1 mV/V over 0.55 V, 60.0 dB for 1 mV/V, 10 µA for 1.8 V over 180 kΩ, and 4.07 nV/√Hz for 1 kΩ at 27 °C. In ``make studies``, studies/temp_steps.tcl runs the temp bench at 5, 2.5 and 1 °C steps and fails when the three figures differ by more than 0.2 ppm/°C. They agreed to the fourth decimal, 21.8882 ppm/°C at tt and 1.8 V and 24.9434 ppm/°C at sf_rlow and 1.4 V (design review finding K1).
+The same stand-in gives the hand values of each figure, 1.667 ppm/°C for 165 µV over 165 °C at 0.6 V, 0.55 mV for 1 mV/V over 0.55 V, 60.0 dB for 1 mV/V, 10 µA for 1.8 V over 180 kΩ, and 4.07 nV/√Hz for 1 kΩ at 27 °C. In ``make studies``, studies/temp_steps.tcl runs the temp bench with its temperatures listed at 5, 2.5 and 1 °C steps and fails when the three figures differ by more than 0.2 ppm/°C. On the committed sizing they gave 22.1732, 22.1732 and 22.1750 ppm/°C at tt and 1.8 V and 25.3397, 25.3397 and 25.3399 ppm/°C at sf_rlow and 1.4 V (design review finding K1).
 
 Supply windows
 --------------
 
-``make`` types out, draws and netlists every window in spec/, each under build/NAME/ from views/NAME.sizing.yaml. It never sizes a window. The sizings are written only by ``make sizing`` or ``bin/eldref size``, and a window in spec/ without one stops ``make`` with the command that writes it. The default window, eldref_bgr, is drawn from the committed schematics in xschem/. For any other window the schematic scripts write the schematics into build/NAME/xschem beside copies of the project's symbols, because xschem takes a child's schematic from beside its symbol, and xschem netlists them with that folder first on the library path. The layout generators take the window's sizing and build folder from ELDREF_SIZING and ELDREF_BUILD.
+``make`` types out, draws and netlists every window in spec/, each under build/NAME/ from views/NAME.sizing.yaml. It never sizes a window. The sizings are written only by ``make sizing`` or ``bin/eldref size``, and a window in spec/ without one stops ``make`` with the command that writes it. The default window, eldref_bgr, is drawn from the committed schematics in xschem/. For any other window the schematic scripts write the schematics into build/NAME/xschem beside copies of the project's symbols, because xschem takes a child's schematic from beside its symbol, and xschem netlists them with that folder first on the library path. The layout generators take the window's sizing and build folder from ELDREF_SIZING and ELDREF_BUILD. Each of them sources layout/common.tcl, which reads the sizing and holds the procedures that every generator shares.
 
 ``bin/eldref window SPEC`` writes the window's line and temp benches into build/NAME/benches, with the supply and temperature ends of its specification in place of the default window's, and its sign-off configuration into build/NAME/NAME.toml. For a window whose limits are locked in signoff/, the configuration includes them, and signoff/NAME.toml is a committed copy of it that signoff's rebuilt check holds equal. For any other window ``bin/eldref limits SPEC`` writes the limits file from the default rows with the window's ends, with the tt corner and the middle supply of row tc at 1.8 V clamped into the window (design review finding V6), and never into signoff/. An ``at`` list names each supply once, so a window that does not hold 1.8 V between its ends judges tc at those ends only.
 
@@ -964,7 +988,7 @@ Strips stand at a pitch of 1.17 µm, the strip width plus the poly resistor spac
 Mirror bank and capacitors
 --------------------------
 
-layout/mirror.tcl draws eldref_mirror from the sizing's devices section. MA, MB and M4 are split into equal fingers of at most 24 µm, 16 fingers of 15/6 each in the default window and 8 of 18/10 in the second, and interdigitated in two rows. Row 1 runs MA MA MB MB M4 M4 M4 M4 MB MB MA MA, twice in the default window, and row 2 the same with MA and M4 swapped, with one dummy finger at each row end, so that every leg has its centroid on the centre of the bank. The cascodes MCA, MCB and MC4 stand above in the same order, and ML with MCL and MPCG beside the legs. An n-well with an n-tap ring to VDD holds the PMOS, with n-tap bands between the rows, because the kit's latch-up rule LU.3 asks for an n-tap within 15 µm of every p diffusion, which is also why the fingers stop at 24 µm. MNB and MNCG sit in a p-tap ring to VSS below the well. The three legs share one MG gate strap in each row, and the DA, DB and D4 drain tracks span the same length in every row. The cell uses li, metal1 and metal2 only, so metal3 and above stay free for the capacitors. The generator prints the position of every finger and each leg's centroid, and refuses to write a layout whose leg centroid lies off the bank centre.
+layout/mirror.tcl draws eldref_mirror from the sizing's devices section. MA, MB and M4 are split into equal fingers of at most 24 µm, 16 fingers of 15/6 each in the default window and 8 of 18/10 in the second, and interdigitated in two rows. Row 1 runs MA MA MB MB M4 M4 M4 M4 MB MB MA MA, twice in the default window, and row 2 the same with MA and M4 swapped, with one dummy finger at each row end, so that every leg has its centroid on the centre of the bank. The cascodes MCA, MCB and MC4 stand above in the same order, and ML with MCL and MPCG beside the legs. An n-well with an n-tap ring to VDD holds the PMOS, with n-tap bands between the rows, because the kit's latch-up rule LU.3 asks for an n-tap within 15 µm of every p diffusion, which is also why the fingers stop at 24 µm. MNB and MNCG sit in a p-tap ring to VSS below the well. The three legs share one MG gate strap in each row, and the DA, DB and D4 drain tracks span the same length in every row. The cell uses li, metal1 and metal2 only, so metal3 and above stay free for the capacitors. The generator prints the number of gates in each row, dummies included, and each leg's centroid, and refuses to write a layout whose leg centroid lies off the bank centre.
 
 layout/caps.tcl draws CC and CO as the cells eldref_cap_cc and eldref_cap_co, each one cap_mim_m3_1 of the sizing's plate, with both ports on metal4. The kit's MIM generator limits a plate to 30 µm on a side, and caps.tcl raises that limit to the plate size so that each capacitor stays the single device of its schematic. The kit's full DRC deck and LVS pass on these plates of 38 µm and 49 µm, but the model has not been checked against a split plate of the same area.
 
@@ -1053,6 +1077,8 @@ The check finds the strips by their instance names, r2a_N, r2b_N, r3_N and r4_N 
 - The centroid of R2a, R2b, R3 or R4 lies further from the centre of the strip field than the strip pitch divided by the resistor's count of strips.
 
 The centre of the strip field is the middle of the box around all strip centres, end dummies included. The strip pitch is resistor.width_um plus the poly resistor spacing, as section Resistor array gives it. The centroid bound is a distance in the plane, so it holds in x and y alike. It equals the shift of a resistor's centroid when one of its strips moves by one pitch, so two neighbouring strips may swap places, while a strip moved one grid step further fails. The generator's arrays of odd counts stay within it, with R2a and R2b right on it for 79, 79, 8 and 39. The check names every resistor past its bound.
+
+tests/resistor_array.test holds the centre against fields whose box is wider than tall (43.29 µm × 27.34 µm) and taller than wide (21.06 µm × 27.34 µm), with the outer rows shifted by different amounts so that the strips spread unevenly about the centre. In each, the centroids on the true centre pass, and centroids one grid step past the bound along each axis fail, where a check that took the centre of one axis from the other would give the opposite verdict.
 
 Rules for parts not built yet
 -----------------------------

@@ -279,7 +279,7 @@ Issue numbers in the last column name the issue of the tracker that will add the
      - The temp sweep at 1 °C steps left a point with VDD at 0 V and printed 6062 ppm/°C, and a cut-short pseudo-transient let psrr and supply print passing figures at VREF of 0.329 V.
      - serious
      - Every bench that takes an operating point checks VDD within 1 mV of its set value and VREF between 0.5 V and 0.7 V, at every point of a sweep, before it prints a figure.
-     - Tests bench-2.1.1 to bench-4.7 run the temp, line, psrr, supply and noise benches on a stand-in core with VREF 0.1 mV either side of each bound, a sweep end 10 µV outside in both orders, VDD at 0 V at the first, a middle and the last point of a sweep, and VDD 1.1 mV and 0.9 mV low, and tests bench-6.1 to bench-6.5 cut the pseudo-transient of each bench to a ramp of 5 µs and an end at 6 µs on the core, where VREF sits near 0.99 V in the start-up's overshoot and psrr would read 72.7 dB. Each bench withholds its figure in every failing case, and signoff then fails the row for want of it. The 1 °C failure did not recur on the committed sizing, where ``make studies`` (studies/temp_steps.tcl) gives the same tc at 5, 2.5 and 1 °C steps, 21.8882 ppm/°C at tt and 1.8 V and 24.9434 ppm/°C at sf_rlow and 1.4 V.
+     - Tests bench-2.1.1 to bench-4.7 run the temp, line, psrr, supply and noise benches on a stand-in core with VREF 0.1 mV either side of each bound, a sweep end 10 µV outside in both orders, VDD at 0 V at the first, a middle and the last point of a sweep, and VDD 1.1 mV and 0.9 mV low, and tests bench-6.1 to bench-6.5 cut the pseudo-transient of each bench to a ramp of 5 µs and an end at 6 µs on the core, where VREF sits near 0.99 V in the start-up's overshoot and psrr would read 72.7 dB. Each bench withholds its figure in every failing case, and signoff then fails the row for want of it. The 1 °C failure did not recur on the committed sizing, where ``make studies`` (studies/temp_steps.tcl) gives the same tc at 5, 2.5 and 1 °C steps, 22.1732 ppm/°C to 22.1750 ppm/°C at tt and 1.8 V and 25.3397 ppm/°C to 25.3399 ppm/°C at sf_rlow and 1.4 V.
    * - K2
      - The R4 leg's cascode of 0.5 µm gives the worst PSRR, 53.0 dB at ss, -40 °C and 1.95 V, through impact ionisation into VREF.
      - minor, serious against the goal of 60 dB
@@ -315,3 +315,31 @@ Issue numbers in the last column name the issue of the tracker that will add the
      - minor
      - Each capacitor is an xschem subcircuit with its own ports.
      - eldref_cap_cc and eldref_cap_co are schematic cells typed out by xschem/caps.tcl and drawn by layout/caps.tcl, and ``signoff run`` of both windows passes DRC, LVS and extraction on them.
+
+Review of the cells
+-------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - K4
+     - The psrr and supply benches at tt, 27 °C and 1.95 V with the pseudo-transient stopped at 8 µs print 60.93 dB and 15.48 µA with VREF inside 0.5 V to 0.7 V but still rising, where the settled figures are 65.9 dB and 16.44 µA.
+     - minor on the schematic, serious once extraction slows the start-up
+     - The temp, line, psrr, supply, noise and loop benches hold each operating point for 10 µs as a transient and give no figure when VREF moves by 10 µV or more in the hold.
+     - Tests bench-8.1 to bench-8.6 cut the core's pseudo-transient at 8 µs at that point, where every bench withholds its figure, and hold psrr, supply and noise after the full stop to the figures of a stop at 200 µs. Tests bench-7.1 to bench-7.6 run the benches on a stand-in whose VREF creeps by 10.1 µV and 9.9 µV in the hold, throughout or at the first, a middle or the last point of a sweep. loop-3.5, loop-3.6 and loop-7.0 do the same for the loop bench. ``signoff run`` of both windows gives each row the same worst figure that signoff/pending held before the hold, to the digits given there.
+   * - C1
+     - The loop bench ran only in ``make loop``, so no CI row held the loop's margins.
+     - serious for the extracted block
+     - Locked rows phase_margin and gain_margin at every corner, -40 °C and 125 °C and both supply ends of each window.
+     - Rows phase_margin and gain_margin of both windows in ``signoff run``, met on the schematic with 70.9° and 23.6 dB at worst in the default window and 72.7° and 23.3 dB in the second. window-2.1 and window-3.3 hold the window writer's rows to the locked files. The extracted figures come with the layout of eldref_bgr.
+   * - C2
+     - Each of the four layout generators repeats the same procedures and sizing load, and the opamp and start-up generators would add two more copies.
+     - minor
+     - One preamble, layout/common.tcl, that every generator sources.
+     - ``duplicates`` names no pair among the layout generators. The GDS of every cell of both windows equals the one built before the move, record by record with the date fields left out and by a KLayout XOR of every layer. The three layout faults apply to the moved generators and still fail check-layout, DRC and LVS in ``signoff run``.

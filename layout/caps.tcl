@@ -1,47 +1,7 @@
-package require yaml
+set generator "eldref caps"
+source [file join [file dirname [info script]] common.tcl]
 
 set device sky130_fd_pr__cap_mim_m3_1
-
-# a Tcl error leaves Magic at its prompt with status 0, so stop with exit 1 instead
-proc fail {message} {
-    puts stderr "eldref caps: $message"
-    exit 1
-}
-
-proc setting {name default} {
-    global env
-    if {[info exists env($name)] && $env($name) ne ""} {
-        return $env($name)
-    }
-    return $default
-}
-
-proc um {value} {
-    return [format %.3f [expr {round($value * 200.0) / 200.0}]]
-}
-
-proc place_box {x1 y1 x2 y2} {
-    box values [um $x1] [um $y1] [um $x2] [um $y2]
-}
-
-proc pin {name index layer x1 y1 x2 y2} {
-    place_box $x1 $y1 $x2 $y2
-    paint $layer
-    label $name c $layer
-    select clear
-    select area labels
-    port make $index
-    port class inout
-    select clear
-}
-
-# sizing and output
-
-set sizing_file [setting ELDREF_SIZING views/eldref_bgr.sizing.yaml]
-set output [setting ELDREF_BUILD build/eldref_bgr]
-if {[catch {yaml::yaml2dict -file $sizing_file} sizing]} {
-    fail "$sizing_file is not readable as YAML"
-}
 
 # cell, device, top plate net, bottom plate net
 set caps {
@@ -93,8 +53,13 @@ foreach {cell name top bottom} $caps {
     set field_y [expr {($field_y1 + $field_y2) / 2.0 + $shift_y}]
     set via_x [expr {($via_x1 + $via_x2) / 2.0 + $shift_x}]
 
-    pin $top 1 metal4 [expr {$field_x - 0.5}] [expr {$field_y - 0.5}] [expr {$field_x + 0.5}] [expr {$field_y + 0.5}]
-    pin $bottom 2 metal4 [expr {$via_x - 0.1}] [expr {$field_y - 0.5}] [expr {$via_x + 0.1}] [expr {$field_y + 0.5}]
+    set low [expr {$field_y - 0.5}]
+    set high [expr {$field_y + 0.5}]
+    foreach {net index left right} [list $top 1 [expr {$field_x - 0.5}] [expr {$field_x + 0.5}] \
+            $bottom 2 [expr {$via_x - 0.1}] [expr {$via_x + 0.1}]] {
+        rect metal4 $left $low $right $high
+        pin $net $index metal4 $left $low $right $high
+    }
 
     select top cell
     lassign [box values] x1 y1 x2 y2

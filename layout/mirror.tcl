@@ -1,28 +1,8 @@
-package require yaml
-
 set cell eldref_mirror
+set generator $cell
+source [file join [file dirname [info script]] common.tcl]
 
-# a Tcl error leaves Magic at its prompt with status 0, so stop with exit 1 instead
-proc fail {message} {
-    puts stderr "eldref_mirror: $message"
-    exit 1
-}
-
-proc setting {name default} {
-    global env
-    if {[info exists env($name)] && $env($name) ne ""} {
-        return $env($name)
-    }
-    return $default
-}
-
-# sizing and output
-
-set sizing_file [setting ELDREF_SIZING views/eldref_bgr.sizing.yaml]
-set output [setting ELDREF_BUILD build/eldref_bgr]
-if {[catch {yaml::yaml2dict -file $sizing_file} sizing]} {
-    fail "$sizing_file is not readable as YAML"
-}
+# sizing
 
 foreach name {MA MB M4 MCA MCB MC4 ML MCL MPCG MNB MNCG} {
     if {[catch {dict get $sizing devices $name} size] || [llength $size] != 2} {
@@ -66,22 +46,6 @@ set well_overlap 0.3
 set well_gap 1.5
 set row_space [expr {2 * $ring_space + $ring_width}]
 set pin_reach 1.0
-
-proc um {value} {
-    return [format %.3f [expr {round($value * 200.0) / 200.0}]]
-}
-
-proc place_box {x1 y1 x2 y2} {
-    box values [um [expr {min($x1, $x2)}]] [um [expr {min($y1, $y2)}]] \
-        [um [expr {max($x1, $x2)}]] [um [expr {max($y1, $y2)}]]
-}
-
-proc rect {layers x1 y1 x2 y2} {
-    place_box $x1 $y1 $x2 $y2
-    foreach layer $layers {
-        paint $layer
-    }
-}
 
 proc square {layer x y size} {
     set half [expr {$size / 2.0}]
@@ -547,16 +511,6 @@ dict for {net ys} $column_vias {
     rect metal2 [expr {$x - $column_width / 2.0}] $y1 [expr {$x + $column_width / 2.0}] $y2
 }
 
-proc pin {name index layer x1 y1 x2 y2} {
-    place_box $x1 $y1 $x2 $y2
-    label $name c $layer
-    select clear
-    select area labels
-    port make $index
-    port class inout
-    select clear
-}
-
 set label_y [expr {$well_ring_y1 + $ring_width / 2.0}]
 pin VDD 1 metal1 [expr {$ring_x1 + 0.1}] [expr {$label_y - 0.2}] [expr {$ring_x1 + 0.5}] [expr {$label_y + 0.2}]
 set label_y [expr {$sink_ring_y1 + $ring_width / 2.0}]
@@ -569,10 +523,6 @@ foreach net $pins {
 }
 
 # report
-
-proc fixed {value} {
-    return [format %.3f [expr {abs($value) < 5e-4 ? 0.0 : $value}]]
-}
 
 select top cell
 lassign [box values] cell_x1 cell_y1 cell_x2 cell_y2
@@ -596,14 +546,8 @@ foreach name {row_1 row_2} {
     }
     puts "$cell: $name [join $line { }]"
 }
-foreach name {row_1 row_2 cascode} {
-    set index 0
-    foreach finger [dict get $fingers_of $name] {
-        lassign $finger device x y
-        puts "finger $name $index $device [fixed $x] [fixed $y]"
-        incr index
-    }
-}
+set row_gates [lmap name {row_1 row_2 cascode sink} {format "%s %d" $name [llength [dict get $fingers_of $name]]}]
+puts "$cell: gates with dummies by row, [join $row_gates {, }]"
 set xs [lmap finger $field {lindex $finger 1}]
 set ys [lmap finger $field {lindex $finger 2}]
 set centre_x [expr {([tcl::mathfunc::min {*}$xs] + [tcl::mathfunc::max {*}$xs]) / 2.0}]

@@ -1,4 +1,5 @@
-package require yaml
+set generator pnp_array
+source [file join [file dirname [info script]] common.tcl]
 
 set cell eldref_pnp_array
 set device sky130_fd_pr__pnp_05v5_W3p40L3p40
@@ -17,58 +18,19 @@ set strap_width 1.0
 set exit_width 0.5
 set via_size 0.3
 
-proc setting {name default} {
-    global env
-    if {[info exists env($name)] && $env($name) ne ""} {
-        return $env($name)
-    }
-    return $default
-}
-
-proc stop {message} {
-    puts stderr "pnp_array: $message"
-    exit 1
-}
-
-proc um {value} {
-    format %.3f $value
-}
-
-proc paint_rect {layers x1 y1 x2 y2} {
-    box values [um $x1]um [um $y1]um [um $x2]um [um $y2]um
-    foreach layer $layers {
-        paint $layer
-    }
-}
-
-proc port_label {name index layer x1 y1 x2 y2} {
-    box values [um $x1]um [um $y1]um [um $x2]um [um $y2]um
-    label $name c $layer
-    select clear
-    select area labels
-    port make $index
-    port class inout
-    select clear
-}
-
 # sizing
 
-set sizing [setting ELDREF_SIZING views/eldref_bgr.sizing.yaml]
-set output [setting ELDREF_BUILD build/eldref_bgr]
-if {[catch {yaml::yaml2dict -file $sizing} spec]} {
-    stop "$sizing is not readable as YAML"
-}
 foreach key {n q1_units q8_units reference_units dummy_units} {
-    if {[catch {dict get $spec pnp $key} value] || ![string is integer -strict $value]} {
-        stop "$sizing: pnp.$key is missing or not an integer"
+    if {[catch {dict get $sizing pnp $key} value] || ![string is integer -strict $value]} {
+        fail "$sizing_file: pnp.$key is missing or not an integer"
     }
     set $key $value
 }
-if {[catch {dict get $spec pnp pitch_um} pitch_um] || ![string is double -strict $pitch_um]} {
-    stop "$sizing: pnp.pitch_um is missing or not a number"
+if {[catch {dict get $sizing pnp pitch_um} pitch_um] || ![string is double -strict $pitch_um]} {
+    fail "$sizing_file: pnp.pitch_um is missing or not a number"
 }
-if {[dict get $spec pnp device] ne $device} {
-    stop "$sizing names [dict get $spec pnp device], this generator places $device"
+if {[dict get $sizing pnp device] ne $device} {
+    fail "$sizing_file names [dict get $sizing pnp device], this generator places $device"
 }
 
 # arrangement
@@ -77,14 +39,14 @@ set side 5
 set middle [expr {$side / 2}]
 set total [expr {$q1_units + $q8_units + $reference_units + $dummy_units}]
 if {$total != $side * $side} {
-    stop "pnp counts add up to $total units, the array holds [expr {$side * $side}]"
+    fail "pnp counts add up to $total units, the array holds [expr {$side * $side}]"
 }
 if {$q1_units != 1 || $q8_units < 1 || $q8_units > 8 || $reference_units != 1} {
-    stop "pnp counts $q1_units, $q8_units, $reference_units and $dummy_units do not fit one Q1\
+    fail "pnp counts $q1_units, $q8_units, $reference_units and $dummy_units do not fit one Q1\
         in the middle, one to eight Q8 in the ring of eight around it, and one QREF on the rim"
 }
 if {$n != $q8_units} {
-    stop "pnp.n is $n and pnp.q8_units is $q8_units, the ratio is set by the Q8 units alone"
+    fail "pnp.n is $n and pnp.q8_units is $q8_units, the ratio is set by the Q8 units alone"
 }
 set reference_site [list $middle 0]
 
@@ -144,7 +106,7 @@ set unit_middle [expr {$unit_size / 2.0}]
 # own step. Any pitch between that and the tap spacing leaves a gap that fails diff/tap.3.
 set kit_step [dict get $defaults xstep]
 if {abs($pitch_um - $kit_step) > 0.001} {
-    stop "pnp.pitch_um is $pitch_um um, the units must sit at the kit's step of $kit_step um,\
+    fail "pnp.pitch_um is $pitch_um um, the units must sit at the kit's step of $kit_step um,\
         where the collector taps of neighbours merge"
 }
 set pitch $pitch_um
@@ -162,7 +124,7 @@ proc origin {name} {
 
 foreach {name column row} $units {
     lassign [origin $name] x y
-    box values [um $x]um [um $y]um [um $x]um [um $y]um
+    place_box $x $y $x $y
     set instance [magic::gencell_create sky130::$device "" $defaults]
     select cell $instance
     identify $name
@@ -177,11 +139,11 @@ set ring_sides [list \
     [list 0 $far $size $size] \
     [list 0 0 $ring_width $size] \
     [list $far 0 $size $size]]
-foreach rect $ring_sides {
-    lassign $rect x1 y1 x2 y2
-    paint_rect {psubdiff locali metal1} $x1 $y1 $x2 $y2
+foreach ring_side $ring_sides {
+    lassign $ring_side x1 y1 x2 y2
+    rect {psubdiff locali metal1} $x1 $y1 $x2 $y2
     set inset $ring_contact_inset
-    paint_rect {psc mcon} [expr {$x1 + $inset}] [expr {$y1 + $inset}] \
+    rect {psc mcon} [expr {$x1 + $inset}] [expr {$y1 + $inset}] \
         [expr {$x2 - $inset}] [expr {$y2 - $inset}]
 }
 
@@ -192,9 +154,9 @@ set band_high [expr {$unit_middle + $bridge_width / 2}]
 set bridge_end [expr {$edge(base) + $bridge_overlap}]
 foreach {name column row} $units {
     lassign [origin $name] x y
-    paint_rect locali [expr {$x + $edge(collector)}] [expr {$y + $band_low}] \
+    rect locali [expr {$x + $edge(collector)}] [expr {$y + $band_low}] \
         [expr {$x + $bridge_end}] [expr {$y + $band_high}]
-    paint_rect locali [expr {$x + $unit_size - $bridge_end}] [expr {$y + $band_low}] \
+    rect locali [expr {$x + $unit_size - $bridge_end}] [expr {$y + $band_low}] \
         [expr {$x + $unit_size - $edge(collector)}] [expr {$y + $band_high}]
 }
 
@@ -231,10 +193,10 @@ proc to_ring {name direction depth width} {
 foreach {name column row} $units {
     set directions [outward $column $row]
     foreach direction $directions {
-        paint_rect locali {*}[to_ring $name $direction $bridge_end $bridge_width]
+        rect locali {*}[to_ring $name $direction $bridge_end $bridge_width]
     }
     if {[string match QD_* $name] && [llength $directions] > 0} {
-        paint_rect metal1 {*}[to_ring $name [lindex $directions 0] \
+        rect metal1 {*}[to_ring $name [lindex $directions 0] \
             [expr {$edge(pad) + $stub_width}] $stub_width]
     }
 }
@@ -251,10 +213,10 @@ proc strap {name direction} {
     global strap_low strap_high strap_start strap_end
     lassign [origin $name] x y
     if {$direction eq "right"} {
-        paint_rect metal1 [expr {$x + $strap_start}] [expr {$y + $strap_low}] \
+        rect metal1 [expr {$x + $strap_start}] [expr {$y + $strap_low}] \
             [expr {$x + $strap_end}] [expr {$y + $strap_high}]
     } else {
-        paint_rect metal1 [expr {$x + $strap_low}] [expr {$y + $strap_start}] \
+        rect metal1 [expr {$x + $strap_low}] [expr {$y + $strap_start}] \
             [expr {$x + $strap_high}] [expr {$y + $strap_end}]
     }
 }
@@ -304,14 +266,14 @@ foreach {port index name} {E1 1 Q1 E8 2 Q8_0 EREF 3 QREF} {
     set centre_x [expr {$x + $unit_middle}]
     set centre_y [expr {$y + $unit_middle}]
     set half [expr {$via_size / 2}]
-    paint_rect via1 [expr {$centre_x - $half}] [expr {$centre_y - $half}] \
+    rect via1 [expr {$centre_x - $half}] [expr {$centre_y - $half}] \
         [expr {$centre_x + $half}] [expr {$centre_y + $half}]
     set low [expr {$centre_y - $exit_width / 2}]
     set high [expr {$centre_y + $exit_width / 2}]
-    paint_rect metal2 0 $low [expr {$centre_x + $exit_width / 2}] $high
-    port_label $port $index metal2 0 $low $exit_width $high
+    rect metal2 0 $low [expr {$centre_x + $exit_width / 2}] $high
+    pin $port $index metal2 0 $low $exit_width $high
 }
-port_label VSS 4 metal1 0 0 $ring_width $ring_width
+pin VSS 4 metal1 0 0 $ring_width $ring_width
 
 # write
 

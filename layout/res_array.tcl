@@ -1,28 +1,9 @@
-package require yaml
-
 set cell eldref_res_array
+set generator $cell
+source [file join [file dirname [info script]] common.tcl]
 
-# a Tcl error leaves Magic at its prompt with status 0, so stop with exit 1 instead
-proc fail {message} {
-    puts stderr "eldref_res_array: $message"
-    exit 1
-}
+# sizing
 
-proc setting {name default} {
-    global env
-    if {[info exists env($name)] && $env($name) ne ""} {
-        return $env($name)
-    }
-    return $default
-}
-
-# sizing and output
-
-set sizing_file [setting ELDREF_SIZING views/eldref_bgr.sizing.yaml]
-set output [setting ELDREF_BUILD build/eldref_bgr]
-if {[catch {yaml::yaml2dict -file $sizing_file} sizing]} {
-    fail "$sizing_file is not readable as YAML"
-}
 set device [dict get $sizing resistor device]
 set width [dict get $sizing resistor width_um]
 set length [dict get $sizing resistor length_um]
@@ -49,21 +30,6 @@ set column_pitch 0.7
 set margin 0.6
 set ring_width 0.41
 set ring_space 0.8
-
-proc um {value} {
-    return [format %.3f [expr {round($value * 200.0) / 200.0}]]
-}
-
-# box values takes microns here, because the units are set to microns below
-proc place_box {x1 y1 x2 y2} {
-    box values [um [expr {min($x1, $x2)}]] [um [expr {min($y1, $y2)}]] \
-        [um [expr {max($x1, $x2)}]] [um [expr {max($y1, $y2)}]]
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    place_box $x1 $y1 $x2 $y2
-    paint $layer
-}
 
 proc via {layer x y size} {
     set half [expr {$size / 2.0}]
@@ -414,10 +380,6 @@ foreach net $ports {
 }
 
 # report
-
-proc fixed {value} {
-    return [format %.3f [expr {abs($value) < 5e-4 ? 0.0 : $value}]]
-}
 
 select top cell
 lassign [box values] cell_x1 cell_y1 cell_x2 cell_y2

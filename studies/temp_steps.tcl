@@ -38,14 +38,15 @@ proc corner {process {passives typical}} {
 set bench [open benches/temp.sp r]
 set text [read $bench]
 close $bench
-if {[string first "dc temp -40 125 5\n" $text] < 0} {
-    error "benches/temp.sp holds no 'dc temp -40 125 5'"
+set listed "set temperatures = ( [eldref::window::temperatures -40 125] )\n"
+if {[string first $listed $text] < 0} {
+    error "benches/temp.sp does not list -40 C to 125 C in steps of 5 C"
 }
 set runs {}
 foreach {name process passives vdd temperature} {tt tt typical 1.8 27 sf_rlow sf low 1.4 -40} {
     set header [list [corner $process $passives] ".temp $temperature" ".param vdd=$vdd"]
     foreach step {5 2.5 1} {
-        set deck [string map [list "dc temp -40 125 5\n" "dc temp -40 125 $step\n"] $text]
+        set deck [string map [list $listed "set temperatures = ( [eldref::window::temperatures -40 125 $step] )\n"] $text]
         set lines [split $deck \n]
         dict set runs ${name}_$step [join [list [lindex $lines 0] {*}$header ".include $netlist" \
             {*}[lrange $lines 1 end]] \n]

@@ -29,10 +29,11 @@ proc near {value expected tolerance} {
 }
 
 # stand-in cores
-# VREF is level + tempco (T - 27 C) + line (VDD - 1.8 V), so that each figure has a hand value.
-proc standin {name level {tempco 1e-6} {line 1e-3}} {
+# VREF is level + tempco (T - 27 C) + line (VDD - 1.8 V) + drift creep, so that each figure
+# has a hand value. creep rises by 10 uV in the benches' hold of 10 us.
+proc standin {name level {tempco 1e-6} {line 1e-3} {drift 0}} {
     global cases work
-    set text [string map [list @LEVEL@ $level @TEMPCO@ $tempco @LINE@ $line] \
+    set text [string map [list @LEVEL@ $level @TEMPCO@ $tempco @LINE@ $line @DRIFT@ $drift] \
         [read_text $cases/standin.spice]]
     set path $work/$name.spice
     write_text $path $text
@@ -121,6 +122,30 @@ foreach {name drop} {past 1.1m inside 0.9m} {
 }
 dict set runs past_powered_down_supply [deck supply $normal $typical [dropped "v(pd) > 0.9 ? 1.1m : 0"]]
 dict set runs past_running_supply [deck supply $normal $typical [dropped "v(pd) < 0.9 ? 1.1m : 0"]]
+
+# VREF creeping in the hold, 10.1 uV just past the limit of 10 uV and 9.9 uV just inside it
+foreach {name drift} {creep_past 1.01 creep_inside 0.99} {
+    set core [standin $name 0.6 1e-6 1e-3 $drift]
+    foreach bench {psrr supply noise} {
+        dict set runs ${name}_$bench [deck $bench $core $typical]
+    }
+}
+foreach {name gate drift} {
+    creep_middle "temper > 9.5 && temper < 10.5" 1.01
+    creep_first "temper < -39.5" 1.01
+    creep_last "temper > 124.5" 1.01
+    creep_middle_inside "temper > 9.5 && temper < 10.5" 0.99
+} {
+    dict set runs ${name}_temp [deck temp [standin ${name}_temp 0.6 1e-6 1e-3 "($gate) ? $drift : 0"] $typical]
+}
+foreach {name gate drift} {
+    creep_middle "v(VDD, VSS) > 1.62 && v(VDD, VSS) < 1.68" 1.01
+    creep_first "v(VDD, VSS) < 1.42" 1.01
+    creep_last "v(VDD, VSS) > 1.93" 1.01
+    creep_middle_inside "v(VDD, VSS) > 1.62 && v(VDD, VSS) < 1.68" 0.99
+} {
+    dict set runs ${name}_line [deck line [standin ${name}_line 0.6 1e-6 1e-3 "($gate) ? $drift : 0"] $typical]
+}
 
 if {[catch {eldref::ngspice::run_all $work/standin $runs} logs]} {
     set failure $logs
@@ -231,6 +256,31 @@ test bench-4.7 {supply withholds only the running figure when VDD is off while r
     list [near [figure $log idd_pd_ua] 10.0 0.001] [figure $log idd_ua]
 } -result {1 {}}
 
+# settled operating point
+foreach {number bench figure} {1 psrr psrr_1k_db 2 supply idd_ua 3 noise vn_1k_uv} {
+    test bench-7.$number.1 "$bench withholds its figure with VREF creeping 10.1 uV in the hold" -body {
+        withheld [log creep_past_$bench] $figure
+    } -result 1
+    test bench-7.$number.2 "$bench prints its figure with VREF creeping 9.9 uV in the hold" -body {
+        string is double -strict [figure [log creep_inside_$bench] $figure]
+    } -result 1
+}
+foreach {number bench figure} {4 temp tc_ppm 5 line dvref_mv} {
+    foreach {case run} {1 creep_middle 2 creep_first 3 creep_last} {
+        test bench-7.$number.$case "$bench withholds its figure with VREF creeping 10.1 uV in one hold ($run)" -body {
+            withheld [log ${run}_$bench] $figure
+        } -result 1
+    }
+    test bench-7.$number.4 "$bench prints its figure with VREF creeping 9.9 uV in one hold" -body {
+        string is double -strict [figure [log creep_middle_inside_$bench] $figure]
+    } -result 1
+}
+
+test bench-7.6 {the powered-down figures take no hold, so a creeping VREF withholds only the running figure} -body {
+    set log [log creep_past_supply]
+    list [near [figure $log idd_pd_ua] 10.0 0.001] [figure $log idd_ua]
+} -result {1 {}}
+
 # missing or garbled core
 test bench-5.1 {a deck whose core is missing fails} -body {
     catch {eldref::ngspice::run_all $work/missing [dict create missing [deck psrr $work/none.spice $typical]] 1}
@@ -254,6 +304,20 @@ foreach bench {psrr supply noise} {
 }
 foreach bench {temp line} {
     dict set runs early_$bench [deck $bench $netlist $real {"0.5u 60u 10u" "0.5u 6u 5u"}]
+}
+
+# Design review finding K4, at tt, 27 C and 1.95 V. Cut at 8 us, the pseudo-transient ends with
+# VREF inside 0.5 V to 0.7 V but still rising, where psrr would read 60.93 dB and supply
+# 15.48 uA against 65.9 dB and 16.44 uA settled. ngspice refuses a ramp longer than the stop
+# with an error line and ends the ramp at the stop, so the cut gives the ramp as 8 us itself.
+set top [list ".lib [eldref::ngspice::library] tt" ".temp 27" ".param vdd=1.95"]
+foreach bench {psrr supply noise} {
+    dict set runs settled_$bench [deck $bench $netlist $top]
+    dict set runs longer_$bench [deck $bench $netlist $top {"0.5u 100u 10u" "0.5u 200u 10u"}]
+    dict set runs cut_$bench [deck $bench $netlist $top {"0.5u 100u 10u" "0.5u 8u 8u"}]
+}
+foreach bench {temp line} {
+    dict set runs cut_$bench [deck $bench $netlist $top {"0.5u 60u 10u" "0.5u 8u 8u"}]
 }
 if {[catch {eldref::ngspice::run_all $work/real $runs} real_logs]} {
     set real_failure $real_logs
@@ -281,5 +345,26 @@ foreach {number bench figure} {4 temp tc_ppm 5 line dvref_mv} {
         withheld [real_log early_$bench] $figure
     } -result 1
 }
+
+foreach {number bench figure tolerance} {1 psrr psrr_1k_db 0.01 2 supply idd_ua 0.001 3 noise vn_1k_uv 0.0001} {
+    test bench-8.$number.1 "$bench withholds its figure when the pseudo-transient ends at 8 us, still moving" -body {
+        withheld [real_log cut_$bench] $figure
+    } -result 1
+    test bench-8.$number.2 "$bench prints after the full stop the figure of a stop twice as late" -body {
+        set settled [figure [real_log settled_$bench] $figure]
+        set longer [figure [real_log longer_$bench] $figure]
+        expr {[string is double -strict $settled] && abs($settled - $longer) <= $tolerance}
+    } -result 1
+}
+foreach {number bench figure} {4 temp tc_ppm 5 line dvref_mv} {
+    test bench-8.$number "$bench withholds its figure when each pseudo-transient ends at 8 us" -body {
+        withheld [real_log cut_$bench] $figure
+    } -result 1
+}
+
+test bench-8.6 {the 8 us cut is the review's case, with VREF inside 0.5 V to 0.7 V at the operating point} -body {
+    regexp -line {^no psrr figure: VDD at 1.95 V and VREF at (\S+) V} [real_log cut_psrr] -> vref
+    expr {$vref > 0.5 && $vref < 0.7}
+} -result 1
 
 cleanupTests

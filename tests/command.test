@@ -168,10 +168,10 @@ test command-3.7 {an -o below a plain file is refused} -body {
 } -result {1 {} {eldref: cannot write build/test/command/plain_file/window.limits.toml: build/test/command/plain_file is a file, not a folder}}
 
 test command-3.8 {an -o that is the spec itself is refused and the spec kept} -body {
-    file copy -force $cases/window_1v6_1v8.yaml $work/kept.yaml
-    list {*}[eldref_in . limits $work/kept.yaml -o ./$work/../command/kept.yaml] \
-        [expr {[slurp $work/kept.yaml] eq [slurp $cases/window_1v6_1v8.yaml]}]
-} -result {1 {} {eldref: -o ./build/test/command/../command/kept.yaml is the specification itself} 1}
+    file copy -force $cases/window_1v6_1v8.yaml $work/window_1v6_1v8.yaml
+    list {*}[eldref_in . limits $work/window_1v6_1v8.yaml -o ./$work/../command/window_1v6_1v8.yaml] \
+        [expr {[slurp $work/window_1v6_1v8.yaml] eq [slurp $cases/window_1v6_1v8.yaml]}]
+} -result {1 {} {eldref: -o ./build/test/command/../command/window_1v6_1v8.yaml is the specification itself} 1}
 
 test command-3.9 {a link to a locked limits file is refused and the file kept} -body {
     set locked [slurp signoff/eldref_bgr_1v62_1v95.limits.toml]
@@ -185,6 +185,61 @@ test command-3.10 {refused runs write nothing} -body {
         [file exists $work/new_folder] [file exists $work/unreadable.limits.toml] \
         [glob -nocomplain -directory build/window_1v6_1v8 *]
 } -result {{} {} 0 0 {}}
+
+# name key and file name
+
+# a copy of a case window under another file name, with its name key set
+proc renamed {file name} {
+    global cases work
+    set path $work/$file
+    set channel [open $path w]
+    puts -nonewline $channel [regsub -line {^name: .*$} [slurp $cases/window_1v6_1v8.yaml] "name: $name"]
+    close $channel
+    return $path
+}
+
+renamed window_a.yaml window_b
+
+test command-4.1 {a name key that differs from the file name is refused by size, limits and window alike} -body {
+    set result {}
+    foreach run [list [list size $work/window_a.yaml -o $work/window_a.sizing.yaml] \
+            [list limits $work/window_a.yaml] [list window $work/window_a.yaml]] {
+        lappend result [eldref_in . {*}$run]
+    }
+    lsort -unique $result
+} -result {{1 {} {eldref: build/test/command/window_a.yaml:1: name window_b differs from the file name window_a.yaml; make builds a window by its file name, so set name to window_a or rename the file to window_b.yaml}}}
+
+test command-4.2 {the refused name writes nothing by either name, and size starts no sizing} -body {
+    list [file exists $work/window_a.sizing.yaml] [file exists views/window_b.sizing.yaml] \
+        [file exists views/window_a.sizing.yaml] [file exists build/window_b] [file exists build/window_a] \
+        [file exists build/eldref/null/window_b]
+} -result {0 0 0 0 0 0}
+
+test command-4.3 {a name key equal to the file name is accepted as before} -body {
+    renamed window_b.yaml window_b
+    lassign [eldref_in . limits $work/window_b.yaml -o $work/window_b.limits.toml] status output errors
+    lassign [eldref_in . size $work/window_b.yaml -first -o $work/window_b.sizing.yaml] size_status
+    list $status $errors $output $size_status [file exists $work/window_b.sizing.yaml]
+} -result {0 {} {limits: window_b, 1.6 V to 1.8 V, wrote build/test/command/window_b.limits.toml} 0 1}
+
+test command-4.4 {a file name with a suffix to the name key is refused} -body {
+    file copy spec/eldref_bgr.yaml $work/eldref_bgr_x.yaml
+    list {*}[eldref_in . size $work/eldref_bgr_x.yaml -o $work/eldref_bgr_x.sizing.yaml] \
+        [file exists $work/eldref_bgr_x.sizing.yaml]
+} -result {1 {} {eldref: build/test/command/eldref_bgr_x.yaml:1: name eldref_bgr differs from the file name eldref_bgr_x.yaml; make builds a window by its file name, so set name to eldref_bgr_x or rename the file to eldref_bgr.yaml} 0}
+
+test command-4.5 {a name key that differs from the file name only in case is refused} -body {
+    renamed Window_c.yaml window_c
+    eldref_in . limits $work/Window_c.yaml -o $work/window_c.limits.toml
+} -result {1 {} {eldref: build/test/command/Window_c.yaml:1: name window_c differs from the file name Window_c.yaml; make builds a window by its file name, so set name to Window_c or rename the file to window_c.yaml}}
+
+test command-4.6 {a missing name key is refused by all three commands} -body {
+    set result {}
+    foreach command {size limits window} {
+        lappend result [eldref_in . $command $cases/missing_name.yaml]
+    }
+    lsort -unique $result
+} -result {{1 {} {eldref: tests/cases/spec/missing_name.yaml:1: missing key name}}}
 
 file attributes $work/unreadable.yaml -permissions 0644
 file attributes $work/locked_folder -permissions 0755

@@ -33,12 +33,14 @@ proc near {value expected tolerance} {
 # for the bench's pseudo-transient to settle it. stage is
 # the transconductance of its last stage, which sets the sign and size of the loop, shunt a
 # conductance on MG, offset the level that VB starts from and scale the ratio of VREF to VB.
+# drift sets how far VREF still creeps at the operating point, and output_cap the first pole.
 set header $work/header.spice
 write_text $header ".temp 27\n.param vdd=1.8\n"
 
-proc standin {name {stage 1u} {shunt 0} {scale 1} {offset 0.6}} {
+proc standin {name {stage 1u} {shunt 0} {scale 1} {offset 0.6} {drift 0} {output_cap 1.59155p}} {
     global cases work
-    set text [string map [list @STAGE@ $stage @SHUNT@ $shunt @SCALE@ $scale @OFFSET@ $offset] \
+    set text [string map [list @STAGE@ $stage @SHUNT@ $shunt @SCALE@ $scale @OFFSET@ $offset @DRIFT@ $drift \
+        @OUTPUT_CAP@ $output_cap] \
         [read_text $cases/standin.spice]]
     if {[string first @ $text] >= 0} {
         error "a placeholder of $cases/standin.spice is left"
@@ -48,7 +50,7 @@ proc standin {name {stage 1u} {shunt 0} {scale 1} {offset 0.6}} {
     return $path
 }
 
-proc bench {name netlist schematic {header ""}} {
+proc bench {name netlist schematic {header ""} {script benches/loop.tcl}} {
     global env work
     if {$header eq ""} {
         set header $::header
@@ -58,7 +60,7 @@ proc bench {name netlist schematic {header ""}} {
     set saved [array get env SIGNOFF_*]
     array unset env SIGNOFF_*
     array set env [list SIGNOFF_DIR $folder SIGNOFF_NETLIST $netlist SIGNOFF_HEADER $header]
-    set command [list |[info nameofexecutable] benches/loop.tcl]
+    set command [list |[info nameofexecutable] $script]
     if {$schematic ne ""} {
         lappend command -schematic $schematic
     }
@@ -145,8 +147,10 @@ test loop-1.4 {the stand-in's conductance at MG is its 100 Mohm and its opamp ga
 } -result {1 1 1 2}
 
 # feedback and open-loop poles
+# A loop of -0.5 settles with twice its first pole's time constant, 318 us at 1 kHz, and
+# would fail as unsettled, so this stand-in's first pole is put at 100 kHz.
 test loop-2.1 {a loop with positive feedback at DC fails} -body {
-    set path [standin positive -0.5n 0 1 0.6074]
+    set path [standin positive -0.5n 0 1 0.6074 0 15.9155f]
     bench positive $path $path
 } -match regexp -result {^1 .*return ratio at DC is -0\.5\d*, so the feedback through the cut is positive}
 
@@ -181,6 +185,34 @@ test loop-3.3 {VREF of 0.705 V fails} -body {
 test loop-3.4 {VREF of 0.699 V passes} -body {
     set path [standin high_inside 1u 0 1.15]
     lindex [bench high_inside $path $path] 0
+} -result 0
+
+# settled operating point
+# The stand-in's creep moves VREF in the hold by drift F exp(-t/tau) (1 - exp(-h/tau)), with
+# F = 0.38 mV and tau = 0.25 ms from its resistors and capacitor, the pseudo-transient's end
+# t = 100 us and the hold h = 10 us.
+proc creep_drift {move} {
+    set final [expr {1e3 / (2.63058e6 + 1e3)}]
+    set tau [expr {2.63058e6 * 1e3 / (2.63058e6 + 1e3) * 250.095e-9}]
+    expr {$move / ($final * exp(-100e-6 / $tau) * (1 - exp(-10e-6 / $tau)))}
+}
+
+proc creep {output} {
+    if {![regexp {VREF moves by (\S+) V in the 10 us hold} $output -> move]} {
+        return ""
+    }
+    return $move
+}
+
+test loop-3.5 {VREF creeping 10.1 uV in the hold fails} -body {
+    set path [standin creep_past 1u 0 1 0.6 [creep_drift 10.1e-6]]
+    lassign [bench creep_past $path $path] failed output
+    list $failed [near [creep $output] 10.1e-6 0.02e-6] [string match {*the block has not settled*} $output]
+} -result {1 1 1}
+
+test loop-3.6 {VREF creeping 9.9 uV in the hold passes} -body {
+    set path [standin creep_inside 1u 0 1 0.6 [creep_drift 9.9e-6]]
+    lindex [bench creep_inside $path $path] 0
 } -result 0
 
 # gates against the schematic
@@ -316,6 +348,23 @@ if {[file readable $netlist]} {
     set hierarchical_run [bench hierarchical [file normalize $netlist] [file normalize $netlist] $real_header]
     set flat_run [bench flat $work/flat.spice [file normalize $netlist] $real_header]
 }
+
+# Design review finding K4: a copy of the bench whose pseudo-transient ends at 8 us, at tt,
+# 27 C and 1.95 V, keeps a core still starting as its operating point.
+set cut_script $work/loop_cut.tcl
+set script_text [read_text benches/loop.tcl]
+set cut_text [string map [list {optran 0 0 0 0.5u 100u 10u} {optran 0 0 0 0.5u 8u 8u} \
+    {set root [file dirname [file dirname [file normalize [info script]]]]} [list set root $root]] $script_text]
+write_text $cut_script $cut_text
+set top_header $work/top_header.spice
+write_text $top_header ".lib [eldref::ngspice::library] tt\n.temp 27\n.param vdd=1.95\n"
+if {[file readable $netlist]} {
+    set cut_run [bench cut [file normalize $netlist] [file normalize $netlist] $top_header $cut_script]
+}
+
+test loop-7.0 {the core cut at 8 us at tt, 27 C and 1.95 V fails as not settled} -body {
+    list [expr {$cut_text ne $script_text}] {*}$cut_run
+} -match glob -result {1 1 {*VREF moves by * V in the 10 us hold of the operating point; the block has not settled*}}
 
 test loop-7.1 {the flat copy holds no eldref_opamp and no subcircuit call of the project} -constraints {} -body {
     set text [read_text $work/flat.spice]

@@ -99,6 +99,49 @@ proc drawn {name args} {
     return [list $::work/$name/mag/eldref_res_array.mag $path]
 }
 
+# rows of the built strip cell, each {x y strips} with the left end of the row at x, y in um
+proc field {name rows} {
+    set folder $::work/$name
+    file mkdir $folder
+    set lines [split [read_text $::built] \n]
+    set use [lsearch -regexp $lines {^use }]
+    set strip_cell [lindex [lindex $lines $use] 1]
+    file copy -force [file join [file dirname $::built] $strip_cell.mag] $folder
+    set text [join [lrange $lines 0 3] \n]\n
+    set numbers {}
+    foreach row $rows {
+        lassign $row x y strips
+        foreach strip $strips {
+            dict incr numbers $strip
+            append text "use $strip_cell  ${strip}_[dict get $numbers $strip]\n" \
+                [lindex $lines $use+1]\n \
+                [format "transform 1 0 %d 0 1 %d\n" [expr {round($x * 200)}] [expr {round($y * 200)}]] \
+                [lindex $lines $use+3]\n
+            set x [expr {$x + 1.17}]
+        }
+    }
+    append text "<< end >>\n"
+    return [write_text $folder/eldref_res_array.mag $text]
+}
+
+# three rows from half a sequence: the middle row holds the half and its mirror, the bottom row
+# the half and the top row the mirror, each given by the left end of the row in um
+proc stepped_field {name half bottom middle top} {
+    set mirror [lreverse $half]
+    field $name [list \
+        [list {*}$bottom [list dummy {*}$half dummy]] \
+        [list {*}$middle [list dummy {*}$half {*}$mirror dummy]] \
+        [list {*}$top [list dummy {*}$mirror dummy]]]
+}
+
+# exit code, how many centroids lie right on the centre, and the verdict
+proc centred {layout sizing} {
+    lassign [run_check $layout $sizing] code output
+    list $code \
+        [regexp -all -line {^centroid: .* lies -?0\.0000 um, -?0\.0000 um from the centre} $output] \
+        [lsearch -inline -regexp [split $output \n] {^(PASS|FAIL) resistor_array}]
+}
+
 # strips sit 1.17 um apart, and one grid step is 0.005 um
 
 test resistor_array-1.1 {the built array of the default window passes} -body {
@@ -227,5 +270,34 @@ test resistor_array-5.9 {sizing with five rows} -body {
 test resistor_array-5.10 {sizing without the dummies of each row} -body {
     check $built [sizing_with no_dummies dummies_per_row x]
 } -match glob -result {1 {FAIL resistor_array: *counts.dummies_per_row is missing or not a number}}
+
+# centre of an uneven strip field
+
+# Each resistor keeps half its strips in the middle row and a quarter in each outer row, and the top
+# row mirrors the bottom one, so every centroid lies at half the middle row's centre plus a quarter of
+# each outer row's centre. The field centre follows the outermost strips instead, so moving one row
+# parts the two.
+set wide_half {r2a r2b r4 r2a r2b r2a r3 r2b r4 r2a r2b r2a r2b r4 r2b r2a}
+set wide_sizing [sizing_with wide_field r2a 24 r2b 24 r3 4 r4 12]
+set tall_half {r2a r2b r4 r3 r2b r2a}
+set tall_sizing [sizing_with tall_field r2a 8 r2b 8 r3 4 r4 4]
+
+# The failing fields put the centroids where a check with x and y exchanged would find the centre,
+# one grid step along each axis beyond the last point inside the bound of R2a and R2b.
+test resistor_array-6.1 {a field 43.29 um wide and 27.34 um tall, its centre 2.34 um right of the middle row's, every centroid on it} -body {
+    centred [stepped_field wide_centred $wide_half {4.095 -13.67} {-19.305 0} {-14.625 13.67}] $wide_sizing
+} -match glob -result {0 4 {PASS resistor_array:*all 3 rows end in dummies}}
+
+test resistor_array-6.2 {a field wider than tall, its top row 0.14 um up and right, centroids 0.035 um right of and below the centre} -body {
+    check [stepped_field wide_off $wide_half {1.72 -13.74} {-21.68 -0.07} {-16.86 13.74}] $wide_sizing
+} -match regexp -result {^1 \{FAIL resistor_array: centroids off the centre of eldref_res_array: R2a lies 0\.0495 um off, past 0\.048\d um, R2b lies 0\.0495 um off, past 0\.048\d um\}$}
+
+test resistor_array-6.3 {a field 21.06 um wide and 27.34 um tall, its centre 2.925 um right of the middle row's, every centroid on it} -body {
+    centred [stepped_field tall_centred $tall_half {5.265 -13.67} {-7.605 0} {-1.755 13.67}] $tall_sizing
+} -match glob -result {0 4 {PASS resistor_array:*all 3 rows end in dummies}}
+
+test resistor_array-6.4 {a field taller than wide, its top row 0.42 um down and left, centroids 0.105 um left of and above the centre} -body {
+    check [stepped_field tall_off $tall_half {2.445 -13.46} {-10.425 0.21} {-4.995 13.46}] $tall_sizing
+} -match regexp -result {^1 \{FAIL resistor_array: centroids off the centre of eldref_res_array: R2a lies 0\.1485 um off, past 0\.146\d um, R2b lies 0\.1485 um off, past 0\.146\d um\}$}
 
 cleanupTests

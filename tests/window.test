@@ -137,19 +137,19 @@ proc changed_abouts {text} {
 
 # reader
 
-test window-1.1 {the default limits read as the top keys, eight corners and twelve rows} -body {
+test window-1.1 {the default limits read as the top keys, eight corners and seventeen rows} -body {
     set count {}
     foreach table [eldref::window::parse $default] {
         dict incr count [lindex $table 0]
     }
     return $count
-} -result {top 1 corner 8 spec 12}
+} -result {top 1 corner 8 spec 17}
 
 test window-1.2 {inline tables, arrays, booleans and strings read as Tcl values} -body {
     set rows [tables spec $default]
     list [lindex [eldref::window::parse $default] 0] \
-        [dict get [lindex $rows 2] at] [dict get [lindex $rows 10] stretch] \
-        [dict get [lindex $rows 10] max] [dict get [lindex $rows 4] about]
+        [dict get [lindex $rows 2] at] [dict get [lindex $rows 15] stretch] \
+        [dict get [lindex $rows 15] max] [dict get [lindex $rows 4] about]
 } -result {{top {kind analog kit sky130}} {temp {-40 27 125} vdd {1.4 1.95}} true 40000\
     {VREF within 1% of its settled value, counted from the start of a 10 us supply ramp, from every initial node state in the bench}}
 
@@ -190,7 +190,8 @@ test window-3.2 {corners of 1.4 V move to 1.70 V, those of 1.95 V stay, tt stays
 test window-3.3 {at supplies run from 1.70 V to 1.95 V} -body {
     row_supplies [slurp $output]
 } -result {tc {1.7 1.8 1.95} psrr {1.7 1.95} idd {1.7 1.95} startup {1.7 1.95} startup_mc 1.7\
-    vref {1.7 1.95} pd_idd {1.7 1.95} pd_vref {1.7 1.95}}
+    vref {1.7 1.95} pd_idd {1.7 1.95} pd_vref {1.7 1.95} phase_margin {1.7 1.95} gain_margin {1.7 1.95}\
+    trim_step {1.7 1.95} trimmed_error 1.8 trim_hold {1.7 1.95}}
 
 test window-3.4 {limits, names and temperatures are those of the default window} -body {
     differences [fixed_keys [slurp $output]] [fixed_keys $default]
@@ -349,8 +350,11 @@ proc listed_supplies {path} {
     return $supplies
 }
 
-proc sweep {path pattern} {
-    regexp -line -inline "^dc $pattern .*\$" [slurp $path]
+proc listed_temperatures {path} {
+    if {![regexp -line {^set temperatures = \( ([^)]*) \)$} [slurp $path] -> temperatures]} {
+        error "$path lists no temperatures"
+    }
+    return $temperatures
 }
 
 test window-7.1 {the default line bench lists twelve supplies from 1.4 V to 1.95 V} -body {
@@ -362,12 +366,45 @@ test window-7.2 {the second window's line bench lists its own twelve supplies} -
     listed_supplies $work/benches/line.sp
 } -result {1.62 1.65 1.68 1.71 1.74 1.77 1.8 1.83 1.86 1.89 1.92 1.95}
 
-test window-7.3 {the temp bench of a window of 0 to 100 C sweeps and divides by its own range} -body {
+test window-7.3.1 {the default temp bench lists -40 C to 125 C in steps of 5 C} -body {
+    set temperatures [listed_temperatures benches/temp.sp]
+    list [llength $temperatures] [lindex $temperatures 0] [lindex $temperatures end] \
+        [expr {$temperatures eq [eldref::window::temperatures -40 125]}]
+} -result {34 -40 125 1}
+
+test window-7.3.2 {a window of 0 to 100 C lists its own range in steps of 5 C} -body {
     set spec [dict merge [eldref::spec::read spec/eldref_bgr.yaml] {temp_min 0.0 temp_max 100.0}]
     eldref::window::benches $spec benches $work/benches_0_100
-    set text [slurp $work/benches_0_100/temp.sp]
-    list [sweep $work/benches_0_100/temp.sp temp] [string match "*/ 100 *" $text] [string match "*/ 165 *" $text]
-} -result {{{dc temp 0 100 5}} 1 0}
+    listed_temperatures $work/benches_0_100/temp.sp
+} -result {0 5 10 15 20 25 30 35 40 45 50 55 60 65 70 75 80 85 90 95 100}
+
+test window-7.3.3 {a window of 0 to 87 C ends at 87 C after a step of 2 C} -body {
+    set spec [dict merge [eldref::spec::read spec/eldref_bgr.yaml] {temp_min 0.0 temp_max 87.0}]
+    eldref::window::benches $spec benches $work/benches_0_87
+    lrange [listed_temperatures $work/benches_0_87/temp.sp] end-2 end
+} -result {80 85 87}
+
+test window-7.3.4 {a range 1 mC past a step keeps that step and adds the top} -body {
+    lrange [eldref::window::temperatures -40 85.001] end-2 end
+} -result {80 85 85.001}
+
+test window-7.3.5 {no bench divides by a typed range, since the deck takes it from its list} -body {
+    string match {*/ 165 *} [slurp benches/temp.sp]
+} -result 0
+
+test window-7.3.6 {an empty, reversed or garbled range is refused} -body {
+    list [catch {eldref::window::temperatures 27 27}] [catch {eldref::window::temperatures 125 -40}] \
+        [catch {eldref::window::temperatures -40 hot}] [catch {eldref::window::temperatures nan 125}]
+} -result {1 1 1 1}
+
+test window-7.3.7 {a temp template without the default temperatures is refused by its path} -body {
+    file mkdir $work/garbled_temp
+    file copy -force benches/line.sp $work/garbled_temp/line.sp
+    set channel [open $work/garbled_temp/temp.sp w]
+    puts -nonewline $channel [string map {{ 120 125 )} { 120 124 )}} [slurp benches/temp.sp]]
+    close $channel
+    eldref::window::benches [eldref::spec::read spec/eldref_bgr_1v62_1v95.yaml] $work/garbled_temp $work/garbled_temp_out
+} -returnCodes error -match glob -result {*garbled_temp/temp.sp holds no 'set temperatures = ( -40 -35 *120 125 )'*}
 
 test window-7.4 {a line template without the default supplies is refused by its path} -body {
     file mkdir $work/garbled
@@ -427,7 +464,7 @@ set line_runs {}
 foreach window $uneven {
     set spec [eldref::spec::read $cases/$window.yaml]
     set slope [expr {0.039e-3 / ([dict get $spec vdd_max] - [dict get $spec vdd_min])}]
-    set core [string map [list @LEVEL@ 0.6 @TEMPCO@ 0 @LINE@ $slope] [slurp tests/cases/bench/standin.spice]]
+    set core [string map [list @LEVEL@ 0.6 @TEMPCO@ 0 @LINE@ $slope @DRIFT@ 0] [slurp tests/cases/bench/standin.spice]]
     set channel [open $work/$window/standin.spice w]
     puts -nonewline $channel $core
     close $channel
@@ -473,6 +510,31 @@ foreach {number window top} {9 window_1v5_1v95 1.95 10 window_1v43_1v9 1.9} {
         printed [line_log $window] dvref_mv
     } -result 0.039
 }
+
+# The written temp deck of 0 to 87 C runs on the stand-in with VREF rising 0.1 mV/C from 0.6 V
+# at 27 C, so the last point reads 0.606 V only if it ran at 87 C, and tc is 166.667 ppm/C.
+set lines [split [slurp $work/benches_0_87/temp.sp] \n]
+set core [string map {@LEVEL@ 0.6 @TEMPCO@ 1e-4 @LINE@ 0 @DRIFT@ 0} [slurp tests/cases/bench/standin.spice]]
+set channel [open $work/benches_0_87/standin.spice w]
+puts -nonewline $channel $core
+close $channel
+set deck [join [list [lindex $lines 0] ".temp 27" ".param vdd=1.8" \
+    ".include [file normalize $work/benches_0_87/standin.spice]" {*}[lrange $lines 1 end]] \n]
+set probe [join [list "let last_temp = temp_point\[count - 1\]" "let last_vref = vref_point\[count - 1\]" \
+    {echo "count = $&count"} {echo "last_temp = $&last_temp"} {echo "last_vref = $&last_vref"} .endc] \n]
+if {[catch {eldref::ngspice::run_all $work/temp_runs [dict create range_0_87 [string map [list \n.endc \n$probe] $deck]]} temp_logs]} {
+    set temp_failure $temp_logs
+    set temp_logs {}
+}
+
+test window-7.11 {the temp deck of 0 to 87 C runs 19 points, the last at 87 C, and divides by 87 C} -body {
+    if {![dict exists $temp_logs range_0_87]} {
+        error "no stand-in run of the 0 to 87 C deck: $temp_failure"
+    }
+    set log [dict get $temp_logs range_0_87]
+    list [printed $log count] [printed $log last_temp] [format %.6f [printed $log last_vref]] \
+        [format %.3f [printed $log tc_ppm]]
+} -result {19 87 0.606000 166.667}
 
 # sign-off configuration
 

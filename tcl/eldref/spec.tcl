@@ -232,3 +232,16 @@ proc eldref::spec::read {file} {
         device [dict get $devices $resistor] \
         file $file]
 }
+
+# A window's name key must equal its file name, because make finds a window by its file name
+# while the tool writes views/NAME.sizing.yaml and build/NAME by the name key.
+proc eldref::spec::read_window {file} {
+    set spec [read $file]
+    set name [dict get $spec name]
+    set stem [file rootname [file tail $file]]
+    if {$name ne $stem} {
+        refuse [parse $file] name "name $name differs from the file name [file tail $file]; make builds\
+            a window by its file name, so set name to $stem or rename the file to $name.yaml"
+    }
+    return $spec
+}

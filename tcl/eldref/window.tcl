@@ -1,7 +1,9 @@
 namespace eval eldref::window {
     variable default_window {1.4 1.95}
+    variable default_temperatures {-40 125}
     variable typical 1.8
     variable line_points 12
+    variable temp_step 5
     variable escapes {b \b t \t n \n f \f r \r \" \" \\ \\}
 }
 
@@ -287,15 +289,41 @@ proc eldref::window::supplies {vdd_min vdd_max} {
     lappend result [volts $vdd_max]
 }
 
+# The temp bench's temperatures in steps of temp_step, or of step, from the bottom of the range,
+# with the top as the last point, however short the last step, so that the box spans the range.
+proc eldref::window::temperatures {temp_min temp_max {step ""}} {
+    variable temp_step
+    if {$step eq ""} {
+        set step $temp_step
+    }
+    if {![string is double -strict $step] || !($step > 0) || [regexp -nocase {inf|nan} $step]} {
+        error "a temperature step of $step C is not a positive number"
+    }
+    foreach {name value} [list temp_min $temp_min temp_max $temp_max] {
+        if {![string is double -strict $value] || [regexp -nocase {inf|nan} $value]} {
+            error "$name $value is not a temperature in C"
+        }
+    }
+    if {$temp_min >= $temp_max} {
+        error "temp_min $temp_min C must be below temp_max $temp_max C"
+    }
+    set result {}
+    for {set point 0} {$temp_min + $point * $step < $temp_max - 1e-9} {incr point} {
+        lappend result [format %.6g [expr {$temp_min + $point * $step}]]
+    }
+    lappend result [format %.6g [expr {double($temp_max)}]]
+}
+
 # The line and temp benches of the default window are the templates; another window's
 # copies take its own supply and temperature ends, read from its specification.
 proc eldref::window::benches {spec template_folder output_folder} {
     variable default_window
+    variable default_temperatures
     set replacements [dict create \
         line.sp [list "set supplies = ( [supplies {*}$default_window] )\n" \
             "set supplies = ( [supplies [dict get $spec vdd_min] [dict get $spec vdd_max]] )\n"] \
-        temp.sp [list "dc temp -40 125 " "dc temp [format %g [dict get $spec temp_min]] [format %g [dict get $spec temp_max]] " \
-            "/ 165 " "/ [format %g [expr {[dict get $spec temp_max] - [dict get $spec temp_min]}]] "]]
+        temp.sp [list "set temperatures = ( [temperatures {*}$default_temperatures] )\n" \
+            "set temperatures = ( [temperatures [dict get $spec temp_min] [dict get $spec temp_max]] )\n"]]
     file mkdir $output_folder
     set written {}
     dict for {deck pairs} $replacements {

@@ -12,7 +12,7 @@ mn VDD INN sn VSS exact_nmos W=10 L=1
 gn sn VSS one VSS 10u
 gout VSS OUT sp sn 1u
 rout OUT VSS 100meg
-cout OUT VSS 1.59155p
+cout OUT VSS @OUTPUT_CAP@
 .ends
 
 * follower on MG, then poles of 2 MHz and 20 MHz
@@ -33,5 +33,16 @@ c3 n3 VSS 7.95775f
 voffset offset VSS @OFFSET@
 evb VB offset n3 VSS 1
 va VA VSS 0.6
-evref VREF VSS VB VSS @SCALE@
+evref VREF creep_part VB VSS @SCALE@
+
+* creep settles 0.38 mV towards its final value with a time constant of 0.25 ms and moves VREF
+* by drift times its distance from there, so that VREF still creeps at the end of the
+* pseudo-transient but sits at the held decks' point at DC. The charging source is behavioural,
+* because optran ramps every independent source.
+bcharge charge VSS v = 1
+rcharge charge creep 2.63058meg
+rshunt creep VSS 1k
+ccreep creep VSS 250.095n
+vfinal final VSS 0.38m
+ecreep creep_part VSS creep final @DRIFT@
 .ends

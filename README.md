@@ -28,7 +28,7 @@ This writes views/eldref_bgr.sizing.yaml, which the layout generators and schema
 | `make crossings` | VREF at every crossing of process, temperature end, supply end and passives for each window, and PSRR at sf, -40 °C and 1.35 V |
 | `make studies` | the studies outside CI: resistor R(T), loop step, start-up with opamp offset, noise contributors, the mismatch budget and the temp bench at three steps |
 
-bin/eldref runs from any folder. It reads SPEC and FILE from the folder it is started in, writes its default outputs under the project root and names each file in its messages by its path in the project. Before it simulates anything it refuses a specification that it cannot read, a FILE that is a folder or the specification itself, and an output in a folder that it cannot write. The first line of a sizing names the specification by its path in the project, so a sizing written from another folder still passes `make check-sizing`. A specification outside the project is named by its full path, which `make check-sizing` does not accept, so a sizing to be committed is written from spec/.
+bin/eldref runs from any folder. It reads SPEC and FILE from the folder it is started in, writes its default outputs under the project root and names each file in its messages by its path in the project. Before it simulates anything it refuses a specification that it cannot read or whose name key differs from its file name, a FILE that is a folder or the specification itself, and an output in a folder that it cannot write. The first line of a sizing names the specification by its path in the project, so a sizing written from another folder still passes `make check-sizing`. A specification outside the project is named by its full path, which `make check-sizing` does not accept, so a sizing to be committed is written from spec/.
 
 ## A new window
 
