@@ -835,7 +835,7 @@ In ``make studies``, studies/noise.tcl repeats the analysis at tt, 27 °C and 1.
      - 100%
      -
 
-The sum of the contributions equals the total within 0.1%. Two figures were checked by a second method. The thermal noise of R4, summed over its 39 units in the ngspice log of the same run, is 54.13 nV/√Hz against √(4kTR4) of 54.14 nV/√Hz for 39 units of 4534 Ω. MIN1 alone at its operating point gives 65.7 nV/√Hz at its gate, which the offset gain of 5.91 at 1 kHz carries to 0.389 µV/√Hz at VREF, against 0.399 µV/√Hz in the study. The whole opamp gives about 128 nV/√Hz at its input, against 364 nV/√Hz for the plan's first split (design review finding R13).
+The sum of the contributions equals the total within 0.1%. Two figures were checked by a second method. The thermal noise of R4, summed over its 39 units in the ngspice log of the same run, is 54.13 nV/√Hz against √(4kTR4) of 54.14 nV/√Hz for 39 units of 4534 Ω. MIN1 alone, in a deck of its own biased at the study's operating point, gives 65.7 nV/√Hz at its gate, and the offset gain of 5.91 at 1 kHz, from an ac source in series with MIN1's gate in the core, carries it to 0.388 µV/√Hz at VREF, against 0.399 µV/√Hz in the study. Both decks were run on the committed sizing but are not part of ``make studies``. The opamp's groups of the table, divided by that offset gain, give about 132 nV/√Hz at its input, against 364 nV/√Hz for the plan's first split (design review finding R13).
 
 Larger input devices alone cannot meet the row, because the pair works in weak inversion and its thermal noise is set by its current. A pair of 384/8.4, nine times the area, gives 1.046 µV/√Hz at tt. Twice the tail current (MT of 40/4), fold sources of 141/8 that keep the fold cascodes at their present current and a pair of 256/2.8 give 0.96 µV/√Hz at tt and keep the tail headroom at fs, 125 °C and 1.4 V, at the cost of about 1 µA of supply current and a phase margin of 48.8° at worst. That split was tried on a copy of the netlist only, and start-up, tc, line and mismatch were not run on it. The PNPs alone give 1.14 µV/√Hz at sf, 27 °C and 1.4 V, so the row at sf and sf_rlow needs a lower noise gain, such as a larger emitter ratio.
 

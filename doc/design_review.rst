@@ -81,7 +81,7 @@ First review
      - The first opamp split gives 364 nV/√Hz at the input, about 2.1 µV/√Hz at VREF.
      - minor
      - Input current equal to fold current, large loads, then recompute.
-     - Stretch row noise, printed by the noise bench at every corner and missed with 1.12 µV/√Hz at tt and 1.42 µV/√Hz at sf. In ``make studies``, studies/noise.tcl gives about 128 nV/√Hz at the opamp's input and lists the contributors, led by the PNPs' flicker noise.
+     - Stretch row noise, printed by the noise bench at every corner and missed with 1.12 µV/√Hz at tt and 1.42 µV/√Hz at sf. In ``make studies``, studies/noise.tcl gives about 132 nV/√Hz at the opamp's input and lists the contributors, led by the PNPs' flicker noise.
    * - R14
      - The kit's sf section has the slow PMOS, against its header.
      - minor
