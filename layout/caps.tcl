@@ -55,11 +55,10 @@ foreach {cell name top bottom} $caps {
 
     set low [expr {$field_y - 0.5}]
     set high [expr {$field_y + 0.5}]
-    foreach {net index left right} [list $top 1 [expr {$field_x - 0.5}] [expr {$field_x + 0.5}] \
-            $bottom 2 [expr {$via_x - 0.1}] [expr {$via_x + 0.1}]] {
-        rect metal4 $left $low $right $high
-        pin $net $index metal4 $left $low $right $high
-    }
+    rect metal4 [expr {$field_x - 0.5}] $low [expr {$field_x + 0.5}] $high
+    pin $top 1 metal4 [expr {$field_x - 0.5}] $low [expr {$field_x + 0.5}] $high
+    rect metal4 [expr {$via_x - 0.1}] $low [expr {$via_x + 0.1}] $high
+    pin $bottom 2 metal4 [expr {$via_x - 0.1}] $low [expr {$via_x + 0.1}] $high
 
     select top cell
     lassign [box values] x1 y1 x2 y2
