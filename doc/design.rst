@@ -261,7 +261,7 @@ Cc of 2.9 pF from MG to VDD sets the dominant pole and holds the mirror gates on
      - substrate and PNP collectors
    * - VREF
      - output
-     - 0.6 V, about 180 kΩ output resistance with 4.8 pF on chip
+     - 0.6 V, about 180 kΩ output resistance with 4.8 pF on chip. Every row holds with 1 pF and no dc current on VREF, as in every bench, so VREF drives a buffer's gate.
    * - PD
      - input
      - 1.8 V logic referred to VSS, high powers the block down and pulls VREF to VSS

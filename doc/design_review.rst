@@ -343,3 +343,8 @@ Review of the cells
      - minor
      - One preamble, layout/common.tcl, that every generator sources.
      - ``duplicates`` names no pair among the layout generators. The GDS of every cell of both windows equals the one built before the move, record by record with the date fields left out and by a KLayout XOR of every layer. The three layout faults apply to the moved generators and still fail check-layout, DRC and LVS in ``signoff run``.
+   * - C3
+     - The port table named no load on VREF, so a reader could decouple VREF or load it with a resistance that no bench judges.
+     - minor
+     - The VREF row of the port table names the load.
+     - None, a change to documents.
