@@ -76,6 +76,6 @@ Only a last line of `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` 
 
 ## Continuous integration
 
-.ci/run installs the packages it uses, checks the committed sizings with `make check-sizing`, builds every view from a clean build/, runs `make test`, runs `signoff run` whole on both windows, prints the time of each check from report.json and prints signoff/pending. It fails when either window's sign-off fails. The two windows' runs go side by side at one priority, so that the second fills the core that the default window's faults leave idle. At the lowest priority the second window's first decks waited behind the default window's spec checks until signoff's 30-minute time-out ended them.
+.ci/run installs the packages it uses, checks the committed sizings with `make check-sizing`, builds every view from a clean build/, runs `make test`, runs `signoff run` whole on both windows, prints the time of each check from report.json and prints signoff/pending. It fails when either window's sign-off fails. The two windows' runs go side by side at one priority, so that the second fills the core that the default window's faults leave idle.
 
 On a clean clone with an empty HOME and held to 2 cores with taskset, .ci/run exited 0 in 6698 s for commit a15280f. By the times of the files it wrote, the sizing check took about 560 s and the build with `make test` about 650 s. By report.json the default window's spec checks then took 4516 s and its faults 1050 s, and the second window's spec checks 4572 s beside them. The same machine had taken about 205 s for the sizing check and 183 s for the build and tests of commit 6734aa1, so it ran about three times slower than then, and these times say little of CI's own machine.
